@@ -1,0 +1,12 @@
+* frame: start-up from a supply ramp, three frames at Cx 10 pF, Cref 15 pF, Coff 0
+.include converter.inc
+.param cx=10p cref=15p coff=0 cp1=0
+.tran 20n 1.0m 0 1u
+
+.control
+save v(out) v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid)
+run
+wrdata out.txt v(out)
+wrdata halves.txt v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid)
+.endc
+.end

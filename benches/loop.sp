@@ -1,0 +1,116 @@
+* loop: integrator and charge-transfer loop gain at the regulation point of each half
+.include top.inc
+.param vdd=3.3 cx=10p cp1=0 cref=15p cp2=5p
+.csparam vdd={vdd}
+.csparam cx={cx}
+.csparam cp1={cp1}
+.csparam cref={cref}
+
+* supplies and bias
+vdda vdda 0 {vdd}
+ibias vdda ibias 2u
+rbias vdda ibias 20meg
+xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
+
+* control levels at VDDA, set per case below
+vup drv_up 0 0
+vdir dir 0 0
+vsoff sel_off 0 0
+vsref sel_ref 0 0
+vsx sel_x 0 {vdd}
+vco co1 0 0
+
+* transfer stage driven from the probe, integrator returns vint
+xcore vdda 0 doff dref dx sns s vint_x vb1 vb2 drv_up sel_off sel_ref sel_x ibias vbp zt_core
+xota vdda 0 vmid s vint co1 co1 dir ibias vbp zt_ota
+xcomp vdda 0 vint vmid cmp ibias vbp zt_comp
+ccmp cmp 0 20f
+
+* loop probe: vtest sets the transfer stage's input; lint and vofs hold the integrator's
+* output at the same level at DC and leave the loop open above a few tens of Hz
+vtest vint_x 0 dc 2.4 ac 1
+lint vint ofs 1e6
+vofs ofs s 0
+* The selected pin is held mid-rail at DC through a large inductor, so M6 stays saturated and
+* carries the regulation current, while the drive line moves freely in the .ac run.
+lholdx dx holdx 1e6
+vholdx holdx 0 {vdd/2}
+lholdr dref holdr 1e6
+vholdr holdr 0 0
+
+* sensor
+roff doff doff_e 100
+rref dref dref_e 100
+rx dx dx_e 100
+rsns sns sns_e 100
+coff doff_e sns_e 1e-18
+cref dref_e sns_e {cref}
+cx dx_e sns_e {cx}
+cboff doff 0 1p
+cbref dref 0 1p
+cbx dx 0 {1p + cp1}
+cp2 sns_e 0 {cp2}
+
+.control
+let worst = 1000
+let iint = 2e-6
+let cdrv_x = cx + cp1 + 1.3e-12
+let cdrv_r = cref + 1.3e-12
+* case: 0 sensor N half, 1 sensor P half, 2 reference N half, 3 reference P half
+let case = 0
+while case < 4
+  let half_p = case % 2
+  let on_ref = floor(case / 2)
+  alter vup dc = half_p * $&vdd
+  alter vdir dc = half_p * $&vdd
+  alter vsx dc = (1 - on_ref) * $&vdd
+  alter vsref dc = on_ref * $&vdd
+  alter vholdx dc = (1 - on_ref) * $&vdd / 2
+  alter vholdr dc = on_ref * $&vdd / 2
+  if on_ref
+    let target = iint * cdrv_r / cref
+  else
+    let target = iint * cdrv_x / cx
+  end
+  * regulation level of the transfer stage's input, where M6 carries the target current
+  dc vtest 0.2 $&vdd 0.005
+  if half_p
+    let idrv = i(vholdx) + i(vholdr)
+  else
+    let idrv = -(i(vholdx) + i(vholdr))
+  end
+  let above = idrv - target
+  meas dc vreg when above=0 cross=1
+  let vreg_now = vreg
+  alter vtest dc = vreg_now
+  op
+  let vofs_now = vreg_now - v(vmid)
+  alter vofs dc = vofs_now
+  ac dec 40 10 100meg
+  let lg = -v(vint)/v(vint_x)
+  let lgdb = db(lg)
+  meas ac fc when lgdb=0 cross=1
+  let angle = 180/pi*ph(lg)
+  let k = 0
+  let pm = 1000
+  while k < length(frequency) - 1
+    if (real(frequency[k]) <= fc) & (real(frequency[k+1]) > fc)
+      let at = angle[k]
+      if at > 0
+        let pm = at - 180
+      else
+        let pm = at + 180
+      end
+    end
+    let k = k + 1
+  end
+  echo "case $&case vreg $&vreg_now fc $&fc pm $&pm"
+  if pm < worst
+    let worst = pm
+  end
+  let case = case + 1
+end
+let pm_deg = worst
+print pm_deg
+.endc
+.end

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Each finding below was worked
+through with a concrete case. The last column names the bench, run or test that covers it,
+or says that it is still to come. Rows of the specification that are not met yet stand in
+``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - With I_int 5 uA, Co 1 pF and Cint 6 pF a Co-only half lasts 1.5 us, while S settles
+       with up to 0.7 us at 150 pF. The charge left at the comparator edge gives Toff
+       another constant than Tref and Tx: 0.3 % ratio error at 100 pF.
+     - serious
+     - I_int 2 uA, Co 3 pF, Cint 18 pF; settling rule with the virtual-ground resistance
+     - ratio at 100 pF and lambda at 75+75 pF (CI, every corner); the point Coff 0,
+       Cref 15 pF, Cx 150 pF outside CI
+   * - O2
+     - The rising transfer is followed by the fall at the next edge. With 4.5 kOhm in
+       series, 2.1 mV stays on 150 pF: lambda about -500 ppm.
+     - serious
+     - Same values; 6.75 us of tail after regulation against a time constant under 0.6 us
+     - lambda at 75+75 pF
+   * - O3
+     - A hard Co edge kicks Vint back through the threshold; the comparator toggles twice.
+     - serious
+     - Slew-limited Co drivers and comparator blanking
+     - frame prints edges_max (exactly one crossing per half); runs at Cx = Coff = 0 and at
+       300 pF with 100 pF of cable outside CI
+   * - O4
+     - The first-order period leaves out the charge that moves S at each reversal, about
+       5 % at 10 pF.
+     - moderate
+     - Full period equation in the plan
+     - model_period; the model is not built yet
+   * - O5
+     - OUT toggling every period pair in the offset channel gives no frame marker.
+     - moderate
+     - Offset channel: OUT high in A periods, low in B periods
+     - Python tests of the decoder with Cx = 0; frame bench
+   * - L1
+     - At each decision the whole sensor sits on S (up to 318 pF), so the integrator lags
+       by up to a fifth of the shortest half, and the all-short offset channel lags
+       differently: -0.6 to -1.5 % ratio error at 100 pF.
+     - serious
+     - Lag rule; Co 3 pF and Cint 18 pF; electrode paths to a rail under 0.5 kOhm
+       unselected (180 Ohm at 3.0 V, -40 C with the clamp); OTA stable with 8 to 320 pF
+     - ratio at 100 pF, lambda at 75+75 pF, ota bench at 8 and 320 pF; ratio record at
+       300 pF outside CI
+   * - L2
+     - The integrator delay, taken as a constant, adds about 5 % at 10 pF and moves with
+       C_S and GBW.
+     - serious
+     - The model steps each half with the lag
+     - model_period; the model is not built yet
+   * - L3
+     - At full steer 93 uA reach S and carry Vint 1.07 V past Vb1 even at 10 pF.
+     - moderate
+     - Shaped drive and the delayed hand-over
+     - frame prints Vint's extremes; Cx 300 pF with and without 100 pF of cable outside CI
+   * - B1
+     - A fully steered pair needs gm/I of 12 to 33 /V at regulation, so the loop crosses at
+       1.6 to 4.4 MHz against 0.48 MHz of beta GBW: 20 to 39 deg of phase margin.
+     - serious
+     - Shaped drive with a low gm/I at regulation; OTA and loop for C_S from 6 to 320 pF
+     - loop bench, sensor and reference transfers, both halves
+   * - B2
+     - The loop point Cx 1 pF with Cp1 100 pF needs n >= 101; with n = 20 there is no
+       regulation point.
+     - serious
+     - Peak drive of about 125 I_int at tt
+     - loop at (1 pF, 100 pF); the regulation level of Vint at that point outside CI
+   * - B3
+     - The settling budget used a whole half as its window; Appendix A's window is the
+       1.3 us after regulation. About 179 ppm is left on 150 pF at the slow corner.
+     - serious
+     - Settling rule at the slow corner with M6's triode resistance
+     - lambda and cable at the slow corner
+   * - B4
+     - The fully steered burst pushes 95 uA into S and overshoots Vint by volts.
+     - moderate
+     - Shaped drive, OTA of 80 uA, delayed hand-over
+     - frame's Vint extremes; 300 pF with 100 pF of cable outside CI
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At the start of a sensor half, DRV_UP and CO2 switch together but Co2 ramps for
+       300 ns. The new half sees the full VDDA/4 of lag and pushes its peak into S before
+       the integrator responds; at 3.0 V with 300 pF on S, Vint heads above the supply.
+     - serious
+     - The hand-over between the halves is delayed by about 0.5 us inside the transfer
+       stage, so the new half starts once the Co2 step has landed. Until then the old half
+       holds the electrode. With an ideal integrator of 10 MHz at tt, Vint peaked at
+       Vb1 + 0.07 V (10 pF), Vb1 + 0.12 V (300 pF) and Vb1 + 0.24 V (300 pF behind
+       100 pF of cable).
+     - frame's Vint extremes in CI; the 300 pF points outside CI on the whole circuit
+   * - 2
+     - The accuracy rows run on the schematic core, while the requirements want them with
+       the core extracted. A 20 fF asymmetry of DX and DOFF to SNS is a 1 % error at 2 pF.
+     - serious
+     - The core is not drawn yet. When it is, every transistor row will take the zt_core
+       netlist extracted in the same run, and fail where it is missing, and the extracted
+       differential pin capacitances will be checked against the 2 fF budget.
+     - open: listed in ``signoff/pending``
+   * - 3
+     - The chop order + - + - leaves about 120 ppm of a 50 Hz pickup of 10 nA at 100 pF,
+       where + - - + leaves 5 ns a cycle. The reason given for + - + - does not hold, since
+       the limit is on mean current.
+     - moderate
+     - Not fixed in the first cut. The fix (+ - - +, with S disconnected and SNS held at
+       Vmid by a class-AB buffer in the Co1-only half) changes the sequencer and adds a
+       block. No row applies interference yet.
+     - open: listed in ``signoff/pending`` with an interference bench still to come

@@ -1,0 +1,56 @@
+Porting note
+============
+
+zaptrace-cap ports the front end of "Features and Design Constraints for an Optimized SC
+Front-End Circuit for Capacitive Sensors With a Wide Dynamic Range" (Heidary and Meijer,
+Sections II, III and Appendix A) from a 5 V, 0.7 um process to the sg13_hv devices of IHP
+SG13G2 at 3.0 to 3.6 V. The table lists each change, the value we chose and the reason. The
+values are those of the netlists in ``cells/``; figures quoted here come from schematic runs
+named in ``doc/first_cut_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Change
+     - Value here
+     - Reason
+   * - Swing limits Vb1 and Vb2
+     - 0.75 and 0.25 VDDA from a string of four 110 kOhm rhigh resistors (7.5 uA at 3.3 V),
+       Vmid decoupled with 21 pF, Vb1 and Vb2 with 5.4 pF each
+     - The paper's 4.5 V and 0.5 V do not fit in 3.0 V. The OTA swings from about 0.3 V to
+       VDDA - 0.3 V at 3.0 V, and the accuracy of these levels does not enter the result.
+   * - Integrator and Co capacitors
+     - Cint 18 pF, Co1 = Co2 = 3.0 pF, all cap_cmim; I_int 2 uA in each direction
+     - Cint/Co2 = 6 > VDDA/(Vb1 - VDDA/2) = 4, so the Co2 step leaves Vint about VDDA/12
+       below Vb1. The shortest half is VDDA Co/I_int = 4.5 us at 3.0 V, which leaves room
+       for the integrator lag with up to 320 pF on the sense node.
+   * - Source resistor and shaped drive
+     - rppd of 100 kOhm in the source of M5 (and M5p); M6 40/0.6 um, M6p 80/0.6 um; the pair
+       transistor on Vb1 (Vb2) is 8 (16) times narrower than the one on Vint
+     - M6 is driven through the M5 diode plus resistor, so its current grows much faster than
+       the pair's output. The narrow pair transistor moves the balance point so that the
+       stage gives a few uA at Vb1 and its peak only at large lag. At tt the N half gives
+       4 uA with Vint at Vb1, 47 uA at 0.275 V of lag and 250 uA at 0.65 V (n = 125); the
+       P half 6, 30 and 120 uA.
+   * - P half of the transfer stage
+     - Mirror image of the N half, PMOS pair on Vint and Vb2
+     - The sense pin stays on virtual ground, so the rising electrode edge is integrated
+       too and must be throttled as well.
+   * - Delayed hand-over between the halves
+     - DRV_UP reaches the two halves through a current-starved delay of about 0.5 us
+     - At the start of a sensor half, Co2 ramps for 300 ns. A stage that turned on with the
+       step would see the full lag of VDDA/4 and push its peak current into S before Vint
+       has moved. After the delay the stage starts near VDDA/12 of lag. Until then the old
+       half keeps the electrode at its rail.
+   * - Chop order
+     - + - + - (A B A B)
+     - With the sense pin fixed, two like transfers in a row need an edge hidden from S.
+       That needs a buffer on the sense pin, which is not built yet. This is an open item
+       of the design review (second round, case 3).
+   * - Slew-limited Co drivers and comparator blanking
+     - Co ramps of about 300 ns, blanking of about 300 ns
+     - The sg13_hv logic edges would otherwise kick Vint back through the hysteresis.
+   * - Logic supply
+     - Sequencer at 1.2 V, level shifters to VDDA
+     - The kit's standard cells are 1.2 V cells.
