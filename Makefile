@@ -35,8 +35,16 @@ clean:
 
 # the README's test command: Python tests, then sign-off on every configuration in signoff/
 .PHONY: check
-check: all tables
+check: setup all tables
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$config"; signoff run $$config; \
 	done
+
+# the main job: the whole converter at the typical corner, printing M for the default sensor
+.PHONY: demo setup
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+demo: setup cosim
+	signoff sim $(CONFIG) frame --corner tt

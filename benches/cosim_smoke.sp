@@ -72,7 +72,10 @@ let interval1_us = 1e6 * (out_rise2 - out_rise1)
 let interval2_us = 1e6 * (out_rise3 - out_rise2)
 let interval3_us = 1e6 * (out_rise4 - out_rise3)
 let interval4_us = 1e6 * (out_rise5 - out_rise4)
-echo "intervals_us = $&interval1_us $&interval2_us $&interval3_us $&interval4_us"
+echo "interval1_us = $&interval1_us"
+echo "interval2_us = $&interval2_us"
+echo "interval3_us = $&interval3_us"
+echo "interval4_us = $&interval4_us"
 let frame_bad = (abs(interval1_us - 4) gt 0.01) + (abs(interval2_us - 8) gt 0.01)
 let frame_bad = frame_bad + (abs(interval3_us - 8) gt 0.01) + (abs(interval4_us - 4) gt 0.01)
 

@@ -29,13 +29,13 @@ ccmp cmp 0 20f
 * loop probe: vtest sets the transfer stage's input; lint and vofs hold the integrator's
 * output at the same level at DC and leave the loop open above a few tens of Hz
 vtest vint_x 0 dc 2.4 ac 1
-lint vint ofs 1e6
+lint vint ofs 1e9
 vofs ofs s 0
 * The selected pin is held mid-rail at DC through a large inductor, so M6 stays saturated and
 * carries the regulation current, while the drive line moves freely in the .ac run.
-lholdx dx holdx 1e6
+lholdx dx holdx 1e9
 vholdx holdx 0 {vdd/2}
-lholdr dref holdr 1e6
+lholdr dref holdr 1e9
 vholdr holdr 0 0
 
 * sensor
@@ -51,22 +51,34 @@ cbref dref 0 1p
 cbx dx 0 {1p + cp1}
 cp2 sns_e 0 {cp2}
 
+* the operating points of the P half need more iterations than the default
+.option itl1=1000 itl2=500
+
 .control
 let worst = 1000
+let missing = 0
 let iint = 2e-6
 let cdrv_x = cx + cp1 + 1.3e-12
 let cdrv_r = cref + 1.3e-12
 * case: 0 sensor N half, 1 sensor P half, 2 reference N half, 3 reference P half
 let case = 0
 while case < 4
+  * each case starts from the parsed circuit, since a failed operating point would otherwise
+  * fall back to a transient one, which the large inductors leave unsettled
+  reset
   let half_p = case % 2
   let on_ref = floor(case / 2)
-  alter vup dc = half_p * $&vdd
-  alter vdir dc = half_p * $&vdd
-  alter vsx dc = (1 - on_ref) * $&vdd
-  alter vsref dc = on_ref * $&vdd
-  alter vholdx dc = (1 - on_ref) * $&vdd / 2
-  alter vholdr dc = on_ref * $&vdd / 2
+  let level_up = half_p * vdd
+  let level_x = (1 - on_ref) * vdd
+  let level_ref = on_ref * vdd
+  let hold_x = level_x / 2
+  let hold_ref = level_ref / 2
+  alter vup dc = $&level_up
+  alter vdir dc = $&level_up
+  alter vsx dc = $&level_x
+  alter vsref dc = $&level_ref
+  alter vholdx dc = $&hold_x
+  alter vholdr dc = $&hold_ref
   if on_ref
     let target = iint * cdrv_r / cref
   else
@@ -80,16 +92,23 @@ while case < 4
     let idrv = -(i(vholdx) + i(vholdr))
   end
   let above = idrv - target
+  let vreg = -1
   meas dc vreg when above=0 cross=1
-  let vreg_now = vreg
-  alter vtest dc = vreg_now
-  op
-  let vofs_now = vreg_now - v(vmid)
-  alter vofs dc = vofs_now
-  ac dec 40 10 100meg
+  if vreg < 0
+    let missing = missing + 1
+  end
+  set vreg_now = "$&vreg"
+  alter vtest dc = $vreg_now
+  let vofs_now = $vreg_now - vdd / 2
+  alter vofs dc = $&vofs_now
+  ac dec 40 100 100meg
   let lg = -v(vint)/v(vint_x)
   let lgdb = db(lg)
-  meas ac fc when lgdb=0 cross=1
+  let fc = -1
+  meas ac fc when lgdb=0 fall=last
+  if fc < 0
+    let missing = missing + 1
+  end
   let angle = 180/pi*ph(lg)
   let k = 0
   let pm = 1000
@@ -104,13 +123,18 @@ while case < 4
     end
     let k = k + 1
   end
-  echo "case $&case vreg $&vreg_now fc $&fc pm $&pm"
+  echo "case $&case vreg $vreg_now fc $&fc pm $&pm"
   if pm < worst
     let worst = pm
   end
   let case = case + 1
 end
-let pm_deg = worst
-print pm_deg
+* a case without a regulation point or a crossover leaves the figure unprinted
+if missing = 0
+  let pm_deg = worst
+  print pm_deg
+else
+  echo "loop: $&missing measures found nothing"
+end
 .endc
 .end

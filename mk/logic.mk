@@ -19,7 +19,7 @@ $(COSIM_LIB): $(COSIM_RTL)
 	mkdir -p $(COSIM_DIR)/vlnggen
 	cd $(COSIM_DIR)/vlnggen && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS \
 	    ngspice -b vlnggen -- --top-module zt_sequencer_cosim $(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
-	@test -s $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	@test -s $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/vlnggen.log; rm -f $@; echo "vlnggen made no library"; exit 1; }
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
 seq-reset:

@@ -1,7 +1,7 @@
-// Chopper and channel sequencer of the zaptrace-cap front end.
-// It is clocked by the comparator output CMP and counts four periods (A B A B) in each of the
-// offset, reference and sensor channels. The drive levels are gated by CMP, so they move only
-// while CMP is high and every drive is low. OUT is registered and carries the frame as four
+// The chopper and channel sequencer is clocked by the comparator output CMP and counts four
+// periods (A B A B) in each of the offset, reference and sensor channels. The drive levels are
+// combinational in CMP and the chop bit, and the state moves only while CMP is high and every
+// drive is low, so no drive can glitch. OUT is registered and carries the frame as four
 // rising-to-rising intervals Toff/2, Toff/2, Tref and Tx.
 module zt_sequencer (
     input  logic CMP,

@@ -1,0 +1,77 @@
+# zaptrace-cap
+
+zaptrace-cap is a capacitance-to-period converter IP for capacitive sensors of 1 to 300 pF. It is a
+throttled charge-transfer relaxation oscillator on IHP SG13G2 sg13_hv devices, running from 3.0 to
+3.6 V over -40 to 125 C. The sensor's own charge is pumped into an integrator, and negative feedback
+limits the transfer current so that the integrator never overloads. A microcontroller reads three
+periods per frame from OUT (offset, reference, sensor) and forms M = (Tx - Toff)/(Tref - Toff) =
+Cx/Cref. The front end follows "Features and Design Constraints for an Optimized SC Front-End Circuit
+for Capacitive Sensors With a Wide Dynamic Range" (Heidary and Meijer), Sections II and III and
+Appendix A.
+
+This is the first cut: every block is transistors (schematic, not drawn yet) and the whole converter
+runs at the typical corner with its sequencer in the loop.
+
+## Block diagram
+
+```
+   DOFF   DREF   DX                    SNS
+    |      |      |                     |
+ [clamp][clamp][clamp]               [clamp]          zt_clamp: series rppd, ggNMOS, ggPMOS
+    |      |      |                     |
+ +--+------+------+--+                  | S (virtual ground at Vmid)
+ |    zt_selector    |  selected pin to DRV, others to VSS
+ +---------+---------+                  |
+           | DRV                        +--||-- Cint --+
+ +---------+---------+                  |              |
+ | zt_xfer           |<---- Vint -------+--[zt_ota]----+--> Vint --> [zt_comp] --> CMP
+ | N half near Vb1   |    Co1, Co2 slew-limited drivers, I_int up/down by DIR      |
+ | P half near Vb2   |                                                           v
+ +-------------------+   zt_bias: IBIAS mirrors, Vb1/Vmid/Vb2 string    [zt_levelshift]
+                                                                                 |
+                                  zt_sequencer (SystemVerilog, 1.2 V) <----------+--> OUT
+```
+
+zt_core (selector, four clamps, transfer stage) is the part that will be drawn. The analog top
+zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and zt_levelshift.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these on the machine: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Python 3.11 with
+numpy and pytest, GNU make, and `signoff`, the sign-off command installed on this machine. signoff
+judges every row of the specification over the corners and prints a verdict as its last line. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, the list of what is not met or not built yet.
+
+## Use
+
+Run the whole converter at the typical corner (Cx 10 pF, Cref 15 pF, Coff 0). It builds the
+sequencer's library, simulates a start-up and three frames, and prints M and the frame intervals:
+
+    make demo
+
+Run the tests, which are the Python tests and then `signoff run` on every configuration in
+`signoff/`:
+
+    make check
+
+Both commands install the Python packages they need and build what they use. One bench at one
+corner runs with `make bench BENCH=ratio CORNER=slow`; the gm/ID tables with `make tables`; the
+sizing scripts with `make sizing`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a file: zt_clamp, zt_selector, zt_xfer, zt_core, zt_ota, zt_comp, zt_bias, zt_levelshift, zaptrace_cap |
+| rtl/ | the sequencer, its d_cosim wrapper and its reset testbench |
+| benches/ | ngspice decks of the sign-off benches and the digital side that every transient bench uses |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| zaptrace/ | gm/ID tables, sizing scripts, period extraction, M and lambda |
+| tests/ | Python tests; tests/cases/ holds their inputs |
+| doc/ | porting note, design review, first-cut runs, design failure notes |

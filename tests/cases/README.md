@@ -1,0 +1,9 @@
+# Test inputs
+
+`make_cases.py` writes every `*.dat` file here except `wrdata_sample.dat`; run it from the project's
+root to write them again (`python3 tests/cases/make_cases.py`), and `tests/test_frames.py` checks
+that the committed files equal its output. They are synthetic OUT, CMP and Vint records in ngspice's
+wrdata layout with known periods, plus the damaged files that the reader must refuse.
+
+`wrdata_sample.dat` was written by ngspice 45 from `wrdata_sample.cir`, so that the reader is tested
+on the simulator's own layout; a test runs the deck again and compares.
