@@ -17,6 +17,8 @@ ccab cab_top 0 {cable}
 .control
 save v(out)
 run
+* full precision, so that the short steps near a switching event keep distinct times
+set numdgt=15
 wrdata out.txt v(out)
 echo "$&t1" > bounds.txt
 .endc

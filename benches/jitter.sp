@@ -41,6 +41,10 @@ xpre vdda 0 vint innx o1 vbn vbp vdda zt_comp_pre
 * gate of the cascoded second stage
 co1 o1 0 10f
 
+* The filtered bias nodes (vbnf and the I_int gates) make the operating point fail without a
+* shunt, and the transient fallback leaves the slow I_int gate filter unsettled.
+.option rshunt=1e12
+
 .control
 * ngspice has no periodic noise analysis, so u_nc and the jitter are estimates from .noise
 let fail = 0
@@ -65,6 +69,8 @@ set gain = $&a1
 echo "first_stage_gain = $gain"
 
 * noise from one cycle rate up, where it moves single decisions
+* The top of the band lies far above the first stage's pole (about 5 MHz at tt), which already
+* bounds the noise at o1, so no noise that reaches the decision is cut off.
 let fstart = 1/tcycle
 noise v(o1) voff dec 20 $&fstart 1g
 setplot noise2

@@ -21,6 +21,8 @@ cb cb_top sns_e {c1}
 .control
 save v(out)
 run
+* full precision, so that the short steps near a switching event keep distinct times
+set numdgt=15
 wrdata out.txt v(out)
 echo "$&t1,$&t2" > bounds.txt
 .endc

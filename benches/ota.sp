@@ -33,6 +33,10 @@ ldc vint s 1e9
 xcomp vdda 0 vint vref cmp vbn vbp zt_comp
 cxfer vint 0 0.2p
 
+* The filtered bias nodes (vbnf and the I_int gates) make the operating point fail without a
+* shunt, and the transient fallback leaves the slow I_int gate filter unsettled.
+.option rshunt=1e12
+
 .control
 let pm_worst = 1000
 let gbw_worst = 1000
@@ -55,6 +59,13 @@ foreach load 8p 30p 100p 320p
   meas ac a200k find adb at=200k
   if fc > 0 & phc < 999 & a200k > -999
     let pm = 180+phc
+* cph starts at the lowest frequency, so the margin can come out a turn off
+    while pm > 180
+      let pm = pm-360
+    end
+    while pm <= -180
+      let pm = pm+360
+    end
     let gbw = 200e3*10^(a200k/20)/1e6
     let count = count + 1
     echo "load $load: crossover $&fc Hz, pm $&pm deg, gbw $&gbw MHz"

@@ -10,6 +10,8 @@
 .control
 save v(out)
 run
+* full precision, so that the short steps near a switching event keep distinct times
+set numdgt=15
 wrdata out.txt v(out)
 .endc
 .end

@@ -5,12 +5,13 @@
 .param tframe={kper*(cref + cx + 22p)}
 .param tstop={60u + 1.2*tframe}
 .tran 20n {tstop} 0 1u
-.meas tran ia avg i(vdda) from=60u to={tstop}
-.meas tran id avg i(vddd) from=60u to={tstop}
+.csparam tstop={tstop}
 
 .control
 save i(vdda) i(vddd)
 run
+meas tran ia avg i(vdda) from=60e-6 to=$&tstop
+meas tran id avg i(vddd) from=60e-6 to=$&tstop
 let idd_ua = -(ia + id)*1e6
 print idd_ua
 .endc

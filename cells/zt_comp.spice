@@ -3,15 +3,15 @@
 .subckt zt_comp_pre vdda vss inp inn o1 vbn vbp hys
 
 * input pair and mirror load
-XMT tail vbp vdda vdda sg13_hv_pmos w=120u l=2u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u $ 20 uA, 10 bias units
-XM1 d1 inp tail tail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ moderate inversion, so the hysteresis drifts little with temperature
-XM2 o1 inn tail tail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XM3 d1 d1 vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM4 o1 d1 vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMT tail vbp vdda vdda sg13_hv_pmos w=168u l=2u ng=14 as=34.8p ad=34.8p ps=204.9u pd=204.9u $ 28 uA, 14 bias units
+XM1 d1 inp tail tail sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ moderate inversion, so the hysteresis drifts little with temperature
+XM2 o1 inn tail tail sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XM3 d1 d1 vss vss sg13_hv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ low gm/ID for noise, longer would cost delay
+XM4 o1 d1 vss vss sg13_hv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * hysteresis current, steered by the output
-XMH1 hs vbn hm vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ in series with one bias unit, sets the hysteresis current
-XMH2 hm vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMH1 hs vbn hm vss sg13_hv_nmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ with MH2 sets about 2 uA, scaled with the pair
+XMH2 hm vbn vss vss sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMHA d1 hys hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHB o1 hysb hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHIP hysb hys vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -31,7 +31,7 @@ Xpre vdda vss inp inn o1 vbnf vbpf q zt_comp_pre
 * second stage
 XM5C o2 vdda o2c vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode removes the Miller load on o1
 XM5 o2c o1 vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, so o1 sees little capacitance
-XM6 o2 vbpf vdda vdda sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ 4 uA
+XM6 o2 vbpf vdda vdda sg13_hv_pmos w=36u l=2u ng=3 as=8.16p ad=8.16p ps=49.36u pd=49.36u $ 6 uA, so o2 rises in time
 XMI1P c o2 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI1N c o2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

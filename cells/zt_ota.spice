@@ -14,11 +14,11 @@ XMFP vdda vbpf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u
 XMT tail vbpf vdda vdda sg13_hv_pmos w=96u l=2u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u $ 16 uA tail, 8 bias units
 XM1 n1 s tail tail sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ gm/ID about 18 for GBW at Cc and low noise
 XM2 n2 vmid tail tail sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ matched to M1
-XM3 n1 n1 vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long enough for flicker noise and matching
-XM4 n2 n1 vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matched to M3
+XM3 n1 n1 vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low gm/ID, so the load adds little noise
+XM4 n2 n1 vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to M3
 
 * output stage
-XM6 vint n2 vss vss sg13_hv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ same current density as M3 for zero systematic offset
+XM6 vint n2 vss vss sg13_hv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ short for the output pole, offset from the longer M3 is 0.5 mV
 XM7 vint vbpf vdda vdda sg13_hv_pmos w=288u l=2u ng=24 as=58.32p ad=54.72p ps=321.7u pd=297.1u $ 48 uA, sources the Co step through Cint
 XRz n2 nz vss rppd w=1u l=15u b=0 $ nulling resistor, puts the Miller zero in the left half plane
 XCc nz vint cap_cmim w=32.6u l=32.6u
@@ -26,11 +26,40 @@ XCc nz vint cap_cmim w=32.6u l=32.6u
 * integrating capacitor
 XCint s vint cap_cmim w=109.5u l=109.5u $ 18 pF
 
+* I_int bias
+* The I_int gates come from degenerated replicas through a filter of about 2 kHz, below the
+* chopper-cycle rate. Without it the bias chain's noise, integrated on Cint, dominated the jitter.
+XMRP rn vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit into the N replica
+XMRN rn rn rsn vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of MIN
+XRRN rsn vss vss rppd w=0.5u l=800u b=0 $ replica of RSN
+XRGN rn gn vss rhigh w=0.5u l=4000u b=0 $ about 11 MOhm
+XCGN vss gn vss vss sg13_hv_nmos w=42u l=42u ng=1 as=14.28p ad=14.28p ps=84.68u pd=84.68u $ gate capacitor, about 7.5 pF
+XMRN2 rp vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit out of the P replica
+XMRPD rp rp rsp vdda sg13_hv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ replica of MIP
+XRRP vdda rsp vss rppd w=0.5u l=800u b=0 $ replica of RSP
+XRGP rp gp vss rhigh w=0.5u l=4000u b=0 $ about 11 MOhm
+XCGP vdda gp vdda vdda sg13_hv_pmos w=42u l=42u ng=1 as=14.28p ad=14.28p ps=84.68u pd=84.68u $ gate capacitor, about 7.5 pF
+
+* start-up bypass of the gate filters
+* The filters alone would settle in some 500 us. A supply ramp couples pu high through XCPU, and
+* the transmission gates short both filter resistors until the weak sink has pulled pu low, some
+* 30 us later. The gates are off after that and add no noise.
+XCPU vdda pu cap_cmim w=25.7u l=25.7u $ 1 pF
+XMPU pu vbnf vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 50 nA
+XMUP pub pu vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUN pub pu vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBN rn pu gn vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBNP rn pub gn vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBP rp pu gp vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBPP rp pub gp vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * I_int sources, steered between s and a rail
-XMIN xn vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit, 2 uA
+XMIN xn gn sn vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, long for flicker noise
+XRSN sn vss vss rppd w=0.5u l=800u b=0 $ about 420 kOhm, divides the gate noise by about 8
 XMNS s dir xn vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small switch for low injection
 XMND vdda dirb xn vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIP xp vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit, 2 uA
+XMIP xp gp spp vdda sg13_hv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 2 uA, long for flicker noise
+XRSP vdda spp vss rppd w=0.5u l=800u b=0 $ about 420 kOhm
 XMPS s dir xp vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD vss dirb xp vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDP dirb dir vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

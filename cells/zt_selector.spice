@@ -22,4 +22,9 @@ xtgxp dx seln_x drv vdda sg13_hv_pmos w=14u l=0.45u ng=2 as=4.8p ad=2.7p ps=29.4
 xgon doff seln_off vss vss sg13_hv_nmos w=18u l=0.45u ng=2 as=6.1p ad=3.4p ps=37.4u pd=18.8u
 xgrn dref seln_ref vss vss sg13_hv_nmos w=18u l=0.45u ng=2 as=6.1p ad=3.4p ps=37.4u pd=18.8u
 xgxn dx seln_x vss vss sg13_hv_nmos w=18u l=0.45u ng=2 as=6.1p ad=3.4p ps=37.4u pd=18.8u
+
+* estimated wire loads
+xwseln_off seln_off vss cparasitic c=10f
+xwseln_ref seln_ref vss cparasitic c=10f
+xwseln_x seln_x vss cparasitic c=10f
 .ends zt_selector

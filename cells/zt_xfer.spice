@@ -38,4 +38,20 @@ xr5p vdda s5p vss rppd w=0.5u l=192u b=0 $ 100 kOhm
 xm6p drv g6p vdda vdda sg13_hv_pmos w=80u l=0.6u ng=8 as=18.2p ad=15.2p ps=104u pd=83u $ 120 uA at 0.65 V lag, 6 uA at none (tt)
 xmoffp g6p up vdda vdda sg13_hv_pmos w=3u l=0.6u ng=1 as=1.8p ad=1.8p ps=7.2u pd=7.2u
 
+* estimated wire loads
+xwdly dly vss cparasitic c=5f
+xwup up vss cparasitic c=5f
+xwupb upb vss cparasitic c=8f
+xwdsp dsp vss cparasitic c=2f
+xwdsn dsn vss cparasitic c=2f
+xwtn tn vss cparasitic c=3f
+xwtsn tsn vss cparasitic c=3f
+xwd2 d2 vss cparasitic c=3f
+xwg6 g6 vss cparasitic c=10f
+xws5 s5 vss cparasitic c=5f
+xwtp tp vss cparasitic c=3f
+xwtsp tsp vss cparasitic c=3f
+xwd2p d2p vss cparasitic c=3f
+xwg6p g6p vss cparasitic c=15f
+xws5p s5p vss cparasitic c=5f
 .ends zt_xfer

@@ -1,7 +1,8 @@
 """Sizes of the comparator (zt_comp, zt_comp_pre) from the gm/ID tables, checked against cells/zt_comp.spice.
 
 The first stage runs its pair in moderate inversion, where the hysteresis 2 Ih/gm1 moves less
-with temperature than in weak inversion. The blanking time is the delay capacitor charged by one
+with temperature than in weak inversion. Its mirror load runs at a low gm/ID for noise; a longer
+load would raise the gain further and cost delay. The blanking time is the delay capacitor charged by one
 bias unit to the trip point of the following inverter.
 """
 
@@ -12,23 +13,22 @@ from pathlib import Path
 from zaptrace.gmid import load
 from zaptrace.sizing_ota import UNIT, UNIT_LENGTH, UNIT_WIDTH, cmim_side, compare, drawn, snap, subcircuit
 
-TAIL_UNITS = 10
-SECOND_UNITS = 2
-I_HYSTERESIS = 1.26e-6
+TAIL_UNITS = 14
+SECOND_UNITS = 3
+I_HYSTERESIS = 2.0e-6
 C_DELAY = 0.36e-12
 
 # block, device, kind, L, current, gm/ID, reason
 TARGETS = [
     ("zt_comp_pre", "xm1", "pmos", 1e-6, TAIL_UNITS * UNIT / 2, 9.5, "pair in moderate inversion for a steady hysteresis"),
-    ("zt_comp_pre", "xm3", "nmos", 1e-6, TAIL_UNITS * UNIT / 2, 11.75, "mirror load"),
-    ("zt_comp", "xm5", "nmos", 1e-6, SECOND_UNITS * UNIT, 9.0, "second stage, small gate on o1 for speed"),
+    ("zt_comp_pre", "xm3", "nmos", 1.5e-6, TAIL_UNITS * UNIT / 2, 7.8, "mirror load, low gm/ID for noise"),
+    ("zt_comp", "xm5", "nmos", 1e-6, SECOND_UNITS * UNIT, 7.5, "second stage, small gate on o1 for speed"),
 ]
 
 # block, device, kind, units, reason
 MIRRORS = [
     ("zt_comp_pre", "xmt", "pmos", TAIL_UNITS, "tail of the first stage"),
-    ("zt_comp_pre", "xmh2", "nmos", 1, "hysteresis sink, lower half, about 1.3 uA through both"),
-    ("zt_comp_pre", "xmh1", "nmos", 2, "hysteresis sink, upper half, two units wide"),
+    ("zt_comp_pre", "xmh1", "nmos", 3, "hysteresis sink, upper half, three units wide"),
     ("zt_comp", "xm6", "pmos", SECOND_UNITS, "second-stage load"),
     ("zt_comp", "xmdbp", "pmos", 1, "delay charge current"),
     ("zt_comp", "xmdbn", "nmos", 1, "delay discharge current"),
@@ -57,6 +57,10 @@ def main(argv=None):
         shown, bad, flag = compare(device, width, drawn(texts[block], device))
         off += bad
         print(f"{block:12} {device:6} {UNIT_LENGTH * 1e6:5.2f} {units:6d} {'units':>6} {shown}  {reason}{flag}")
+
+    shown, bad, flag = compare("xmh2", 1.5 * UNIT_WIDTH["nmos"], drawn(texts["zt_comp_pre"], "xmh2"))
+    off += bad
+    print(f"{'zt_comp_pre':12} {'xmh2':6} {UNIT_LENGTH * 1e6:5.2f} {1.5:6.1f} {'units':>6} {shown}  hysteresis sink, lower half, about 2 uA through both{flag}")
 
     shown, bad, flag = compare("xcd", cmim_side(C_DELAY), drawn(texts["zt_comp"], "xcd"))
     off += bad
