@@ -51,8 +51,9 @@ cbref dref 0 1p
 cbx dx 0 {1p + cp1}
 cp2 sns_e 0 {cp2}
 
-* the operating points of the P half need more iterations than the default
-.option itl1=1000 itl2=500
+* the operating points need more iterations than the default, and a 1 TOhm shunt on every
+* node for the I_int gate filters at the slow corner
+.option itl1=1000 itl2=500 rshunt=1e12
 
 .control
 let worst = 1000

@@ -16,6 +16,13 @@ XMHA d1 hys hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMHB o1 hysb hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHIP hysb hys vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHIN hysb hys vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* estimated wire loads, 3 fF a node
+Xwl_d1 d1 vss cparasitic c=3f
+Xwl_hm hm vss cparasitic c=3f
+Xwl_hs hs vss cparasitic c=3f
+Xwl_hysb hysb vss cparasitic c=3f
+Xwl_tail tail vss cparasitic c=3f
+Xwl_o1 o1 vss cparasitic c=3f
 .ends zt_comp_pre
 
 .subckt zt_comp vdda vss inp inn out vbn vbp
@@ -75,4 +82,28 @@ XMXN3 en qb xb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMXN4 xb qd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI7P enb en vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI7N enb en vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* estimated wire loads, 3 fF a node
+Xwl_c c vss cparasitic c=3f
+Xwl_dl dl vss cparasitic c=3f
+Xwl_dn dn vss cparasitic c=3f
+Xwl_dp dp vss cparasitic c=3f
+Xwl_en en vss cparasitic c=3f
+Xwl_enb enb vss cparasitic c=3f
+Xwl_kn kn vss cparasitic c=3f
+Xwl_kp kp vss cparasitic c=3f
+Xwl_ln ln vss cparasitic c=3f
+Xwl_lp lp vss cparasitic c=3f
+Xwl_o1 o1 vss cparasitic c=3f
+Xwl_o2 o2 vss cparasitic c=3f
+Xwl_o2c o2c vss cparasitic c=3f
+Xwl_ob ob vss cparasitic c=3f
+Xwl_q q vss cparasitic c=3f
+Xwl_qb qb vss cparasitic c=3f
+Xwl_qd qd vss cparasitic c=3f
+Xwl_qdb qdb vss cparasitic c=3f
+Xwl_vbnf vbnf vss cparasitic c=3f
+Xwl_vbpf vbpf vss cparasitic c=3f
+Xwl_xa xa vss cparasitic c=3f
+Xwl_xb xb vss cparasitic c=3f
+Xwl_xp xp vss cparasitic c=3f
 .ends zt_comp

@@ -86,4 +86,32 @@ XCo2 s bp2 cap_cmim w=44.7u l=44.7u $ 3 pF
 * estimated wire loads
 XWs s vss cparasitic c=500f
 XWv vint vss cparasitic c=100f
+* estimated wire loads, 3 fF a node
+Xwl_bp1 bp1 vss cparasitic c=3f
+Xwl_bp2 bp2 vss cparasitic c=3f
+Xwl_c1b c1b vss cparasitic c=3f
+Xwl_c2b c2b vss cparasitic c=3f
+Xwl_dirb dirb vss cparasitic c=3f
+Xwl_gn gn vss cparasitic c=3f
+Xwl_gp gp vss cparasitic c=3f
+Xwl_n1 n1 vss cparasitic c=3f
+Xwl_n2 n2 vss cparasitic c=3f
+Xwl_nc1 nc1 vss cparasitic c=3f
+Xwl_nc2 nc2 vss cparasitic c=3f
+Xwl_nz nz vss cparasitic c=3f
+Xwl_pc1 pc1 vss cparasitic c=3f
+Xwl_pc2 pc2 vss cparasitic c=3f
+Xwl_pu pu vss cparasitic c=3f
+Xwl_pub pub vss cparasitic c=3f
+Xwl_rn rn vss cparasitic c=3f
+Xwl_rp rp vss cparasitic c=3f
+Xwl_rsn rsn vss cparasitic c=3f
+Xwl_rsp rsp vss cparasitic c=3f
+Xwl_sn sn vss cparasitic c=3f
+Xwl_spp spp vss cparasitic c=3f
+Xwl_tail tail vss cparasitic c=3f
+Xwl_vbnf vbnf vss cparasitic c=3f
+Xwl_vbpf vbpf vss cparasitic c=3f
+Xwl_xn xn vss cparasitic c=3f
+Xwl_xp xp vss cparasitic c=3f
 .ends zt_ota

@@ -8,6 +8,12 @@ not drawn yet, so every figure on this page is a schematic figure. The runs were
 outside CI, with the models of the typical corner (3.3 V, 27 C, VDDD 1.2 V) unless the
 table says otherwise.
 
+The runs used the netlists and benches as they stood before the latest changes to the
+comparator (wider pair, 28 uA tail), the OTA (filtered I_int bias), the wire loads of
+zt_selector and zt_xfer, the benches (``set numdgt=15`` in frame, ratio and lambda, and
+``reltol=1e-5`` in lambda) and the posts (``--after 30e-6``). The figures below therefore
+describe the previous state. The section on the current netlists lists what was repeated.
+
 The machine has 8 cores and was shared with other simulations during all runs (load average
 between 4 and 10). We ran at most two of our own simulations at once, and the slow lambda
 run alone. Wall times are therefore longer than on an idle machine and only roughly
@@ -231,6 +237,47 @@ committed bench with the values listed.
      - ``ratio.sp``
      - ``.param cx=300p``; also saves CMP, Vint, Vmid, SEL_X, SEL_OFF and DX; post
        ``ratio --cx 300e-12`` and ``halves --after 60e-6``
+
+Current netlists
+----------------
+
+Four of the runs were repeated at tt on the netlists, benches and configuration that
+include the changes listed at the top. The scratch benches are the same as above. The
+picture changes at 300 pF without cable: the sensor channel now decodes, but M is 1.2 %
+high, and the 150 pF point now misses too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 8 22
+
+   * - Run and command
+     - Figures
+     - Wall time
+     - Against the check
+   * - Ratio at 300 pF: ``signoff sim signoff/zaptrace.toml ratio --corner tt --samples 0
+       --at cx=300e-12``
+     - M 20.243, err_pct 1.216 (Toff 39.97 us, Tref 127.04 us, Tx 1802.5 us)
+     - 5 min 34 s
+     - Missed (0.5 %)
+   * - Ratio at 150 pF: ``signoff sim signoff/zaptrace.toml ratio --corner tt --samples 0
+       --at cx=150e-12``
+     - M 10.060, err_pct 0.595
+     - 5 min 55 s
+     - Missed (0.5 %)
+   * - Frame at the lightest load, scratch ``frame_light``
+     - frames 2, M -5.6e-5; Vint 0.705 V to 2.763 V; edges_max 1, edges_min 1; shortest
+       half 4.62 us
+     - 8 min 45 s
+     - Pass (frames, one edge per half, Vint window with 12 mV to spare)
+   * - Frame at the heaviest load, scratch ``frame_heavy``
+     - frames 1, M 20.244; Vint 0.617 V to 3.301 V (2.832 V after start-up); edges_max 1,
+       edges_min 1; shortest half 4.68 us
+     - 8 min 10 s
+     - Frame and one edge per half pass. Vint window missed: VDDA until 246 us
+       during start-up, then 2.832 V in the reference channel's B periods.
+
+The lambda benches, the sensor plateau and the slow corner were not repeated on these
+netlists.
 
 Not run
 -------

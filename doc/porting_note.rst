@@ -49,8 +49,13 @@ named in ``doc/first_cut_runs.rst``.
        That needs a buffer on the sense pin, which is not built yet. This is an open item
        of the design review (second round, case 3).
    * - Slew-limited Co drivers and comparator blanking
-     - Co ramps of about 300 ns, blanking of about 300 ns
+     - Co ramps of about 300 ns (334 ns rising, 301 ns falling at tt), blanking of 340 ns
      - The sg13_hv logic edges would otherwise kick Vint back through the hysteresis.
+   * - I_int sources
+     - 2 uA sink and source with L = 4 um and about 420 kOhm of rppd in their sources, gates
+       from degenerated replicas through a 2 kHz filter, bypassed for the first 30 us
+     - The flicker and resistor noise of the bias chain, integrated on Cint, set the jitter.
+       The slower filter needs the start-up bypass so that the first frame is not lost.
    * - Logic supply
      - Sequencer at 1.2 V, level shifters to VDDA
      - The kit's standard cells are 1.2 V cells.

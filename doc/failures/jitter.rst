@@ -1,16 +1,26 @@
-Jitter estimate misses the specification
+Jitter estimate missed the specification
 ========================================
 
-The jitter bench estimates 307 uV rms of u_nc at the comparator input and 74 ppm of jitter over
-a chopper cycle at Cx = 10 pF, against the specification's 50 ppm (73 ppm at the slow and fast
-corners, from the block runs of the integrator and comparator). The plan's budget was 120 uV.
+The first jitter bench run estimated 307 uV rms of u_nc at the comparator input and 74 ppm of
+jitter over a chopper cycle at Cx = 10 pF (73 ppm at the slow and fast corners), against the
+specification's 50 ppm and the plan's 120 uV.
 
-Cause: the low frequencies dominate. Referred to the comparator input, the noise is about
-3.3 uV/sqrt(Hz) at 9.5 kHz and falls roughly as 1/f; that is the flicker noise of the I_int
-source (bias diode and mirror) integrated on Cint. The white part, about 50 nV/sqrt(Hz) up to
-about 5 MHz, adds some 140 uV by itself: the OTA's input noise times a noise gain of 2.1, and a
-wide comparator first stage.
+Cause: a per-device breakdown of the .noise run showed that the I_int bias chain made about
+270 of the 307 uV. The largest part was the thermal noise of the 544 kOhm bias-filter resistor
+in front of the I_int mirrors, then the flicker noise of the bias diode and the mirror, all
+integrated on Cint. The OTA's input noise times a noise gain of 2.1 and a wide comparator
+first stage added the white part.
 
-Not fixed in the first cut. The likely fixes are a larger, source-degenerated I_int source with
-a low-corner filter on its gate, more current in the OTA's input pair, and a narrower
-comparator first stage. The row stands in signoff/pending with its figure.
+Fix: the I_int sink and source now have L = 4 um and about 420 kOhm of rppd in their sources,
+and each takes its gate from its own degenerated replica through a filter of about 2 kHz.
+That filter would take some 500 us to settle after power-up, which cost the first frame, so a
+start-up bypass shorts the filter resistors for about 30 us after the supply ramp. The OTA's
+mirror load went to 4/4 um for a lower gm/ID, and the comparator's first stage got more
+current and a longer mirror. The jitter bench now estimates 110 uV and 26.6 ppm at tt, 23.6 ppm
+at the slow corner and 31.6 ppm at the fast one (u_nc 143 uV there, above the plan's 120 uV
+budget but inside the specification's limit). The comparator's delay at the fast corner rose to
+41 ns (limit 50 ns) and its current to about 35 uA (limit 40 uA).
+
+The same work found that the ota bench could report a phase margin a whole turn off (426
+degrees), which its worst-case search then ignored; the margin is now wrapped into +-180
+degrees.
