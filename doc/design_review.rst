@@ -114,8 +114,12 @@ Second round
        stage, so the new half starts once the Co2 step has landed. Until then the old half
        holds the electrode. With an ideal integrator of 10 MHz at tt, Vint peaked at
        Vb1 + 0.07 V (10 pF), Vb1 + 0.12 V (300 pF) and Vb1 + 0.24 V (300 pF behind
-       100 pF of cable).
-     - frame's Vint extremes in CI; the 300 pF points outside CI on the whole circuit
+       100 pF of cable). On the whole circuit the case is not closed: Vint still peaks at
+       2.83 V (Vb1 + 0.36 V) at tt with 300 pF and 100 pF of cable, just after the
+       comparator edge that starts a B period of the reference channel, and at the slow
+       corner it reached VDDA there.
+     - frame's Vint extremes in CI; the 300 pF points outside CI (``doc/first_cut_runs.rst``);
+       still open and listed in ``signoff/pending``
    * - 2
      - The accuracy rows run on the schematic core, while the requirements want them with
        the core extracted. A 20 fF asymmetry of DX and DOFF to SNS is a 1 % error at 2 pF.

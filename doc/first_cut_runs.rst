@@ -10,8 +10,8 @@ table says otherwise.
 
 The runs used the netlists and benches as they stood before the latest changes to the
 comparator (wider pair, 28 uA tail), the OTA (filtered I_int bias), the wire loads of
-zt_selector and zt_xfer, the benches (``set numdgt=15`` in frame, ratio and lambda, and
-``reltol=1e-5`` in lambda) and the posts (``--after 30e-6``). The figures below therefore
+zt_selector and zt_xfer, the benches (``set numdgt=15`` in frame, ratio, cable and lambda)
+and the posts (``--after 30e-6``). The figures below therefore
 describe the previous state. The section on the current netlists lists what was repeated.
 
 The machine has 8 cores and was shared with other simulations during all runs (load average
@@ -277,7 +277,8 @@ high, and the 150 pF point now misses too.
        during start-up, then 2.832 V in the reference channel's B periods.
 
 The lambda benches, the sensor plateau and the slow corner were not repeated on these
-netlists.
+netlists. The estimated wire loads inside zt_ota and zt_comp, and the shunt in the loop bench,
+came after these runs; the figures of CI's run on the final netlists are in the README.
 
 Not run
 -------

@@ -6,12 +6,10 @@ load would raise the gain further and cost delay. The blanking time is the delay
 bias unit to the trip point of the following inverter.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
-from zaptrace.gmid import load
-from zaptrace.sizing_ota import UNIT, UNIT_LENGTH, UNIT_WIDTH, cmim_side, compare, drawn, snap, subcircuit
+from zaptrace.sizing import UNIT, UNIT_LENGTH, UNIT_WIDTH, arguments, cmim_side, compare, drawn, snap, subcircuit, tables, verdict
 
 TAIL_UNITS = 14
 SECOND_UNITS = 3
@@ -36,18 +34,15 @@ MIRRORS = [
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--tables", default="build/gmid/tt")
-    parser.add_argument("--root", default=".")
-    args = parser.parse_args(argv)
-    tables = {kind: load(f"sg13_hv_{kind}", "tt", args.tables) for kind in ("nmos", "pmos")}
+    args = arguments(__doc__, argv)
+    table = tables(args.tables)
     root = Path(args.root)
     texts = {block: subcircuit(root, block, "zt_comp") for block in ("zt_comp_pre", "zt_comp")}
     off = 0
 
     print(f"{'block':12} {'device':6} {'L/um':>5} {'I/uA,n':>6} {'gm/ID':>6} {'W/um':>8} {'netlist':>8}  reason")
     for block, device, kind, length, current, gm_id, reason in TARGETS:
-        width = snap(tables[kind].width(length, gm_id, current))
+        width = snap(table[kind].width(length, gm_id, current))
         shown, bad, flag = compare(device, width, drawn(texts[block], device))
         off += bad
         print(f"{block:12} {device:6} {length * 1e6:5.2f} {current * 1e6:6.1f} {gm_id:6.2f} {shown}  {reason}{flag}")
@@ -74,10 +69,7 @@ def main(argv=None):
     print(f"gm1 {gm1 * 1e6:.0f} uS, hysteresis 2 Ih/gm1 about {hysteresis * 1e3:.1f} mV")
     print(f"blanking about {blanking * 1e9:.0f} ns at a 1.65 V trip point, before the gate loads on the delay node")
 
-    if off:
-        print(f"{off} sizes differ from the netlist by more than 30%", file=sys.stderr)
-        return 1
-    return 0
+    return verdict(off)
 
 
 if __name__ == "__main__":

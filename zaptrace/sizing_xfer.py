@@ -6,18 +6,13 @@ source resistor, M6) was then trimmed in DC sweeps of the whole half; the target
 the values that those sweeps settled on.
 """
 
-import argparse
-import re
 import sys
 from pathlib import Path
 
-from zaptrace.gmid import load
+from zaptrace.sizing import UNIT, arguments, compare, drawn, snap, subcircuit, tables, verdict
 
 I_INT = 2e-6
 I_B = 2 * I_INT
-UNIT = 2e-6
-GRID = 0.05e-6
-TOLERANCE = 0.3
 
 # block, device, kind, L, current, gm/ID, reason
 TARGETS = [
@@ -48,44 +43,26 @@ def switch_width(table, length, vgs, resistance):
     return 1 / (resistance * point["id_per_w"] * best)
 
 
-def snap(width):
-    return max(GRID, round(width / GRID) * GRID)
-
-
-def netlist_width(root, block, device):
-    text = (root / "cells" / f"{block}.spice").read_text()
-    match = re.search(rf"(?im)^{device}\s.*?\bw=([\d.]+)u", text)
-    if not match:
-        raise SystemExit(f"{device} not found in cells/{block}.spice")
-    return float(match[1]) * 1e-6
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--tables", default="build/gmid/tt")
-    parser.add_argument("--root", default=".")
-    args = parser.parse_args(argv)
-    tables = {kind: load(f"sg13_hv_{kind}", "tt", args.tables) for kind in ("nmos", "pmos")}
+    args = arguments(__doc__, argv)
+    table = tables(args.tables)
     root = Path(args.root)
+    texts = {block: subcircuit(root, block) for block in ("zt_bias", "zt_xfer", "zt_clamp", "zt_selector")}
     off = 0
-    print(f"{'block':12} {'device':6} {'L/um':>5} {'I/uA':>7} {'gm/ID':>6} {'W/um':>7} {'netlist':>8}  reason")
+    print(f"{'block':12} {'device':6} {'L/um':>5} {'I/uA':>7} {'gm/ID':>6} {'W/um':>8} {'netlist':>8}  reason")
     for block, device, kind, length, current, gm_id, reason in TARGETS:
-        drawn = netlist_width(root, block, device)
-        width = snap(tables[kind].width(length, gm_id, current)) if gm_id else drawn
-        flag = "" if abs(drawn / width - 1) <= TOLERANCE else "  << differs"
-        off += bool(flag)
-        shown = f"{gm_id:6.1f}" if gm_id else "     -"
-        print(f"{block:12} {device:6} {length * 1e6:5.2f} {current * 1e6:7.3g} {shown} {width * 1e6:7.2f} {drawn * 1e6:8.2f}  {reason}{flag}")
+        netlist = drawn(texts[block], device)
+        width = snap(table[kind].width(length, gm_id, current)) if gm_id else netlist
+        shown, bad, flag = compare(device, width, netlist)
+        off += bad
+        target = f"{gm_id:6.1f}" if gm_id else "     -"
+        print(f"{block:12} {device:6} {length * 1e6:5.2f} {current * 1e6:7.3g} {target} {shown}  {reason}{flag}")
     for block, device, kind, length, vgs, resistance, reason in SWITCHES:
-        drawn = netlist_width(root, block, device)
-        width = snap(switch_width(tables[kind], length, vgs, resistance))
-        flag = "" if abs(drawn / width - 1) <= TOLERANCE else "  << differs"
-        off += bool(flag)
-        print(f"{block:12} {device:6} {length * 1e6:5.2f} {'Ron':>7} {resistance:6.0f} {width * 1e6:7.2f} {drawn * 1e6:8.2f}  {reason}{flag}")
-    if off:
-        print(f"{off} sizes differ from the netlist by more than {TOLERANCE:.0%}", file=sys.stderr)
-        return 1
-    return 0
+        width = snap(switch_width(table[kind], length, vgs, resistance))
+        shown, bad, flag = compare(device, width, drawn(texts[block], device))
+        off += bad
+        print(f"{block:12} {device:6} {length * 1e6:5.2f} {'Ron':>7} {resistance:6.0f} {shown}  {reason}{flag}")
+    return verdict(off)
 
 
 if __name__ == "__main__":
