@@ -36,6 +36,7 @@ clean:
 # the README's test command: Python tests, then sign-off on every configuration in signoff/
 .PHONY: check
 check: setup all tables
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$config"; signoff run $$config; \

@@ -37,7 +37,33 @@ zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and zt_levelshift.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet) and comes from one whole run of
+`.ci/run` on a clean clone (`signoff run signoff/zaptrace.toml` on commit 01a27c8, whose
+circuits, benches and configuration are those of this release; corners tt: 3.3 V, 27 C; slow:
+ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). Every row that it
+missed stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| function (frames decoded, M within 2 %) | at least 2 | 3 | 3 | 3 | met |
+| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.30, 0.03, 0.39 % | 0.10, 0.04 %, none at 100 pF | 0.22, 0.03, 0.13 % | missed at slow, 100 pF |
+| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.45 % | | | met |
+| lambda, 5+5 and 75+75 pF | within 200 ppm | +964 ppm, none at 75 pF | SLOW_LAMBDA | +444 ppm, none at 75 pF | missed |
+| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.026 % | 0.032 % | 0.052 % | met |
+| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | 66.4 deg | 65.2 deg | 68.2 deg | met |
+| OTA phase margin, C_S 8 to 320 pF | at least 45 deg | 60.0 deg | 61.3 deg | 58.8 deg | met |
+| jitter over a chopper cycle at 10 pF (estimate from .noise) | at most 50 ppm | 25.7 ppm | 22.7 ppm | 30.8 ppm | met |
+| supply current at tt | at most 400 uA | 131 uA | | | met |
+| reset test of the sequencer (Icarus) | 0 unknown outputs | 0 | | | met |
+| model period, logic bench, OpenROAD flow | | | | | not built yet |
+
+"None" means that the run gave no value. At the slow corner with 100 pF, OUT repeats
+intervals of 162, 20, 122 and 429 us where 20, 20, 122 and about 630 us are expected: the
+sensor channel ends a period early and its last transfer spills into the offset channel, so
+the decoder finds no valid frame. An outside-CI run at 300 pF showed the same pattern and
+traced it to extra comparator toggles during the falling transfers; at this point the cause
+has not been traced yet. The runs at the lightest and heaviest loads and at the points that the
+design review named are in `doc/first_cut_runs.rst`.
 
 ## Tools
 
