@@ -55,7 +55,7 @@ First round
        differently: -0.6 to -1.5 % ratio error at 100 pF.
      - serious
      - Lag rule; Co 3 pF and Cint 18 pF; electrode paths to a rail under 0.5 kOhm
-       unselected (180 Ohm at 3.0 V, -40 C with the clamp); OTA stable with 8 to 320 pF
+       unselected (180 Ohm at 3.0 V, -40 C with the clamp, from a DC run of the selector and clamp schematics); OTA stable with 8 to 320 pF
      - ratio at 100 pF, lambda at 75+75 pF, ota bench at 8 and 320 pF; ratio record at
        300 pF outside CI
    * - L2
@@ -112,7 +112,8 @@ Second round
      - serious
      - The hand-over between the halves is delayed by about 0.5 us inside the transfer
        stage, so the new half starts once the Co2 step has landed. Until then the old half
-       holds the electrode. With an ideal integrator of 10 MHz at tt, Vint peaked at
+       holds the electrode. In scratch runs of one transfer on the schematic of zt_core with an
+       ideal integrator of 10 MHz at tt, Vint peaked at
        Vb1 + 0.07 V (10 pF), Vb1 + 0.12 V (300 pF) and Vb1 + 0.24 V (300 pF behind
        100 pF of cable). On the whole circuit the case is not closed: Vint still peaks at
        2.83 V (Vb1 + 0.36 V) at tt with 300 pF and 100 pF of cable, just after the

@@ -5,8 +5,10 @@ zaptrace-cap ports the front end of "Features and Design Constraints for an Opti
 Front-End Circuit for Capacitive Sensors With a Wide Dynamic Range" (Heidary and Meijer,
 Sections II, III and Appendix A) from a 5 V, 0.7 um process to the sg13_hv devices of IHP
 SG13G2 at 3.0 to 3.6 V. The table lists each change, the value we chose and the reason. The
-values are those of the netlists in ``cells/``; figures quoted here come from schematic runs
-named in ``doc/first_cut_runs.rst``.
+values are those of the netlists in ``cells/``. The currents of the transfer stage quoted here
+come from DC sweeps of the stage alone on its schematic at tt (Vint swept against Vb1 or Vb2
+with the drive line held at mid-rail); the other figures are from the schematic benches that
+the README's results table names.
 
 .. list-table::
    :header-rows: 1
