@@ -287,3 +287,7 @@ No run was made at the fast corner and none with mismatch samples. At the slow c
 the lambda bench and the lightest-load frame were started, and neither finished. The
 bench's own lambda figure at 75 + 75 pF (at tt and at slow) and the slow corner's wall time
 are therefore still open.
+
+CI's whole run on the final netlists (README, results) later ran the lambda bench at every
+corner. At 75 + 75 pF it still gave no value, and it took 38 min 37 s at the slow corner with
+eight runs side by side on 8 cores (17 min 48 s at tt); both stand in ``signoff/pending``.

@@ -48,7 +48,7 @@ missed stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OP
 | function (frames decoded, M within 2 %) | at least 2 | 3 | 3 | 3 | met |
 | ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.30, 0.03, 0.39 % | 0.10, 0.04 %, none at 100 pF | 0.22, 0.03, 0.13 % | missed at slow, 100 pF |
 | ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.45 % | | | met |
-| lambda, 5+5 and 75+75 pF | within 200 ppm | +964 ppm, none at 75 pF | SLOW_LAMBDA | +444 ppm, none at 75 pF | missed |
+| lambda, 5+5 and 75+75 pF | within 200 ppm | +964 ppm, none at 75 pF | +917 ppm, none at 75 pF | +444 ppm, none at 75 pF | missed |
 | cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.026 % | 0.032 % | 0.052 % | met |
 | loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | 66.4 deg | 65.2 deg | 68.2 deg | met |
 | OTA phase margin, C_S 8 to 320 pF | at least 45 deg | 60.0 deg | 61.3 deg | 58.8 deg | met |
