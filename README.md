@@ -40,8 +40,10 @@ zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and zt_levelshift.
 Every figure below is from the schematic (no layout exists yet) and comes from one whole run of
 `.ci/run` on a clean clone (`signoff run signoff/zaptrace.toml` on commit 01a27c8, whose
 circuits, benches and configuration are those of this release; corners tt: 3.3 V, 27 C; slow:
-ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). Every row that it
-missed stands in `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN.
+ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). That run took
+68 minutes on 8 cores and ended SIGNOFF FAIL, because the slow-corner ratio miss was not listed
+yet. Every row that it missed now stands in `signoff/pending` with its reason, which makes the
+verdict of the same figures SIGNOFF OPEN.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
