@@ -27,7 +27,7 @@ xcomp vdda 0 vint vmid cmp ibias vbp zt_comp
 ccmp cmp 0 20f
 
 * loop probe: vtest sets the transfer stage's input; lint and vofs hold the integrator's
-* output at the same level at DC and leave the loop open above a few tens of Hz
+* output at the same level at DC and leave the loop open far below its crossover
 vtest vint_x 0 dc 2.4 ac 1
 lint vint ofs 1e9
 vofs ofs s 0

@@ -83,10 +83,9 @@ XMB2N bp2 vbn nc2 vss sg13_hv_nmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u p
 XMS2N nc2 c2b vss vss sg13_hv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XCo2 s bp2 cap_cmim w=44.7u l=44.7u $ 3 pF
 
-* estimated wire loads
+* estimated wire loads, 3 fF on each inner node
 XWs s vss cparasitic c=500f
 XWv vint vss cparasitic c=100f
-* estimated wire loads, 3 fF a node
 Xwl_bp1 bp1 vss cparasitic c=3f
 Xwl_bp2 bp2 vss cparasitic c=3f
 Xwl_c1b c1b vss cparasitic c=3f
