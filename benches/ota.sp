@@ -1,4 +1,4 @@
-* zaptrace-cap ota: loop gain of the integrator through Cint, sense-node loads 8 to 320 pF
+* zaptrace-cap ota: loop gain of the integrator through Cint, sense-node loads 8 to 420 pF
 .param vdd=3.3 cs=8p
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -41,7 +41,7 @@ cxfer vint 0 0.2p
 let pm_worst = 1000
 let gbw_worst = 1000
 let count = 0
-foreach load 8p 30p 100p 320p
+foreach load 8p 30p 100p 420p
   alterparam cs=$load
   reset
   ac dec 50 10 1g
@@ -78,8 +78,8 @@ foreach load 8p 30p 100p 320p
     if $load = 8p
       set pm8 = $&pm
     end
-    if $load = 320p
-      set pm320 = $&pm
+    if $load = 420p
+      set pm420 = $&pm
     end
   else
     echo "error: loop measure failed at $load"
@@ -91,7 +91,7 @@ if count = 4
   echo "pm_deg = $&pm_worst"
   echo "gbw_mhz = $&gbw_worst"
   echo "pm_8p_deg = $pm8"
-  echo "pm_320p_deg = $pm320"
+  echo "pm_420p_deg = $pm420"
 end
 .endc
 .end
