@@ -1,5 +1,5 @@
 * zt_core: the drawn core, selector, four clamps and the transfer stage
-.subckt zt_core vdda vss doff dref dx sns s vint vb1 vb2 drv_up sel_off sel_ref sel_x vbn vbp
+.subckt zt_core vdda vss doff dref dx sns s drv vint vb1 vb2 drv_up sel_off sel_ref sel_x vbn vbp
 xcoff doff doff_i vdda vss zt_clamp
 xcref dref dref_i vdda vss zt_clamp
 xcx dx dx_i vdda vss zt_clamp
