@@ -1,0 +1,432 @@
+# zt_core drawn from the kit's PCells (klayout -zz -r layout/zt_core.py -rd out=GDS)
+import pya
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+core = layout.create_cell("zt_core")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal3.pin": (30, 2),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+# wiring rules used below (um)
+CUT = 0.19           # Via1 to Via3
+STUB = 0.28          # vertical Metal2 / Metal4
+TRACK = 0.28         # horizontal Metal3
+TRACK_PITCH = 0.62
+PAD = 0.38           # Metal2 / Metal3 landing pads, large enough for the minimum area
+
+
+def rect(name, x1, y1, x2, y2, trans=None):
+    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    core.shapes(layer[name]).insert(trans * box if trans else box)
+
+
+def square(name, x, y, size, trans=None):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
+
+
+def cut(name, x, y):
+    square(name, x, y, CUT)
+
+
+variants = {}
+
+
+def variant(name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", dict(params))
+        if variants[key] is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+    return variants[key]
+
+
+def pcell(name, trans, **params):
+    cell = variant(name, params)
+    core.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def shapes_of(cell, name):
+    return sorted((shape.dbox for shape in cell.shapes(layer[name]).each() if shape.is_box()), key=lambda box: box.left)
+
+
+# channel: one Metal3 track a net, stubs from the rows below (Metal2) and above (Metal4)
+
+class Channel:
+    def __init__(self, bottom, slots):
+        self.y = {}
+        y = bottom
+        self.bottom = bottom
+        for slot, width in slots:
+            y += width / 2
+            self.y[slot] = (y, width)
+            y += width / 2 + TRACK_PITCH - TRACK
+        self.top = y
+        self.slot_of = {}
+        self.reach = {}
+
+    def net(self, net, slot=None):
+        self.slot_of[net] = slot or net
+
+    def land(self, net, x):
+        self.reach.setdefault(net, []).append(x)
+        return self.y[self.slot_of[net]][0]
+
+    def draw(self):
+        spans = {}
+        for net, xs in self.reach.items():
+            y, width = self.y[self.slot_of[net]]
+            left, right = min(xs) - 0.4, max(xs) + 0.4
+            for other, (other_left, other_right) in spans.get(y, {}).items():
+                if left < other_right + 0.5 and other_left < right + 0.5:
+                    raise RuntimeError(f"tracks of {net} and {other} overlap")
+            spans.setdefault(y, {})[net] = (left, right)
+            rect("Metal3", left, y - width / 2, right, y + width / 2)
+        self.reach_drawn = True
+
+    def label(self, net):
+        y, width = self.y[self.slot_of[net]]
+        x = min(self.reach[net]) - 0.2
+        square("Metal3.pin", x, y, TRACK)
+        core.shapes(layer["Metal3.pin"]).insert(pya.DText(net, x, y))
+
+
+
+
+# devices, drawn in their own frame with the gate side up; a row turns them to face the channel
+
+class Mos:
+    def __init__(self, kind, w, l, ng, d, g, s):
+        self.kind, self.params = kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
+        self.nets = {"d": d, "g": g, "s": s}
+        probe = variant(kind, self.params)
+        strips = shapes_of(probe, "Metal1")
+        gates = [box for box in shapes_of(probe, "GatPoly")]
+        finger = w / ng
+        self.active_right = strips[-1].right + 0.07
+        self.finger = finger
+        self.source_strips, self.drain_strips = strips[0::2], strips[1::2]
+        self.gates = gates
+        self.left, self.right = -0.62, self.active_right + 0.62
+        self.top, self.bottom = finger + 1.34, -0.70
+
+    def draw(self, trans):
+        pcell(self.kind, trans, **self.params)
+        finger = self.finger
+
+        # sources joined below, drains above, gates by a poly bar above the drains
+        for strip in self.source_strips:
+            rect("Metal1", strip.left, -0.40, strip.right, 0, trans)
+        rect("Metal1", -0.60, -0.70, self.source_strips[-1].right + 0.07, -0.40, trans)
+        for strip in self.drain_strips:
+            rect("Metal1", strip.left, finger, strip.right, finger + 0.40, trans)
+        rect("Metal1", self.drain_strips[0].left - 0.07, finger + 0.40, self.drain_strips[-1].right + 0.07, finger + 0.70, trans)
+        for gate in self.gates:
+            rect("GatPoly", gate.left, finger + 0.18, gate.right, finger + 1.00, trans)
+        pad_x = self.active_right + 0.45
+        rect("GatPoly", self.gates[0].left, finger + 1.00, pad_x + 0.15, finger + 1.34, trans)
+        square("Cont", pad_x, finger + 1.17, 0.16, trans)
+        square("Metal1", pad_x, finger + 1.17, 0.30, trans)
+
+        drain_x = (self.drain_strips[0].left + self.drain_strips[0].right) / 2
+        return {"s": pya.DPoint(-0.45, -0.55), "d": pya.DPoint(drain_x, finger + 0.55), "g": pya.DPoint(pad_x, finger + 1.17)}
+
+
+class Resistor:
+    def __init__(self, w, l, top, bottom):
+        self.params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}
+        self.nets = {"top": top, "bottom": bottom}
+        self.w, self.l = w, l
+        self.left, self.right = -0.2, w + 0.2
+        self.top, self.bottom = l + 0.61, -0.61
+
+    def draw(self, trans):
+        pcell("rppd", trans, **self.params)
+        return {"top": pya.DPoint(self.w - 0.25, self.l + 0.28), "bottom": pya.DPoint(0.25, -0.28)}
+
+
+class Row:
+    """Devices on one side of a channel, facing it; sources on the rail net go straight to the tap strip."""
+
+    def __init__(self, channel, edge, side, rail, rail_net, tap):
+        self.channel, self.edge, self.side, self.rail, self.rail_net, self.tap = channel, edge, side, rail, rail_net, tap
+
+    def frame(self, device, x):
+        if self.side < 0:
+            return pya.DTrans(x - device.left, self.edge - device.top)
+        return pya.DTrans(0, True, x - device.left, self.edge + device.top)
+
+    def place(self, device, x, loose=()):
+        """Draws the device with its left side at x; returns where it ends and the terminals left to the caller."""
+        trans = self.frame(device, x)
+        points = device.draw(trans)
+        left = {}
+        for terminal, point in points.items():
+            net = device.nets[terminal]
+            where = trans * point
+            if net in loose:
+                left[terminal] = where
+            elif terminal == "s" and net == self.rail_net:
+                far = trans * pya.DPoint(0, -0.70)
+                source_right = trans * pya.DPoint(device.source_strips[-1].right + 0.07, -0.70)
+                rect("Metal1", where.x - 0.15, far.y, source_right.x, self.rail)
+            else:
+                self.stub(net, where.x, where.y)
+        return x + device.right - device.left, left
+
+    def stub(self, net, x, y):
+        track = self.channel.land(net, x)
+        cut("Via1", x, y)
+        if self.side < 0:
+            rect("Metal2", x - STUB / 2, y - 0.15, x + STUB / 2, track + 0.15)
+            cut("Via2", x, track)
+        else:
+            square("Metal2", x, y, PAD)
+            cut("Via2", x, y)
+            square("Metal3", x, y, PAD)
+            cut("Via3", x, y)
+            rect("Metal4", x - STUB / 2, y + 0.15, x + STUB / 2, track - 0.15)
+            cut("Via3", x, track)
+
+    def tie(self, x):
+        """The tap strip to the rail net's track."""
+        self.stub(self.rail_net, x, self.rail)
+
+    def taps(self, left, right):
+        """Tap strip, and the well and thick-oxide region of the row."""
+        low, high = sorted((self.edge, self.rail))
+        if self.tap:
+            pcell(self.tap, pya.DTrans(left, self.rail - 0.5), w=f"{right - left:g}u", l="1u")
+        if self.tap == "ntap1":
+            rect("NWell", left - 0.62, low - 0.74, right + 0.62, high + 0.74)
+        rect("ThickGateOx", left - 0.62, self.edge - 0.2 * self.side, right + 0.62, self.rail - 1.2 * self.side)
+
+
+def link(channel_from, channel_to, net, x):
+    """A Metal4 column between the tracks of one net in two channels."""
+    low, high = sorted((channel_from.land(net, x), channel_to.land(net, x)))
+    rect("Metal4", x - STUB / 2, low - 0.15, x + STUB / 2, high + 0.15)
+    cut("Via3", x, low)
+    cut("Via3", x, high)
+
+
+
+def height(slots):
+    return sum(width for _, width in slots) + len(slots) * (TRACK_PITCH - TRACK)
+
+
+# ------------------------------------------------------------------------------------------------
+# main channel: supplies and DRV across the core, numbered tracks local to a leg or to the
+# transfer stage
+
+LOCAL = 20
+channel = Channel(0.0, [("vss", 0.6), ("drv", 0.6)] + [(f"t{index}", TRACK) for index in range(LOCAL)] + [("vdda", 0.6)])
+for net in ("vss", "drv", "vdda"):
+    channel.net(net)
+
+nmos_edge, pmos_edge = channel.bottom - 0.6, channel.top + 0.6
+DEPTH = 13.5         # channel edge to tap strip, legs and the transfer stage's NMOS
+nmos_row = Row(channel, nmos_edge, -1, nmos_edge - DEPTH, "vss", "ptap1")
+ports = ["vss", "vdda", "drv"]
+
+
+# ------------------------------------------------------------------------------------------------
+# drive legs: clamp and selector leg for DOFF, DREF and DX, identical copies at one pitch
+
+LEG_PITCH = 26.0
+LEGS = [("doff", "off"), ("dref", "ref"), ("dx", "x")]
+legs_left = 0.0
+leg_pmos = Row(channel, pmos_edge, +1, pmos_edge + DEPTH, "vdda", "ntap1")
+
+for index, (pin, select) in enumerate(LEGS):
+    x0 = legs_left + index * LEG_PITCH
+    pad, inner, seln, sel = pin, f"{pin}_i", f"seln_{select}", f"sel_{select}"
+    for slot, net in enumerate((pad, inner, seln, sel)):
+        channel.net(net, f"t{slot}")
+    ports += [pad, sel]
+
+    # clamp: series rppd and ggNMOS below the channel, ggPMOS above
+    x = x0 + 1.0
+    x = nmos_row.place(Resistor(4, 1.3, pad, inner), x)[0] + 1.2
+    x = nmos_row.place(Mos("nmosHV", 20, 0.6, 2, inner, "vss", "vss"), x)[0] + 1.2
+    # selector leg: inverter, transmission gate and grounding switch
+    x = nmos_row.place(Mos("nmosHV", 1, 0.6, 1, seln, sel, "vss"), x)[0] + 1.2
+    x = nmos_row.place(Mos("nmosHV", 4, 0.45, 1, inner, sel, "drv"), x)[0] + 1.2
+    nmos_row.place(Mos("nmosHV", 18, 0.45, 2, inner, seln, "vss"), x)
+
+    x = x0 + 1.0
+    x = leg_pmos.place(Mos("pmosHV", 20, 0.6, 2, inner, "vdda", "vdda"), x)[0] + 1.2
+    x = leg_pmos.place(Mos("pmosHV", 2, 0.6, 1, seln, sel, "vdda"), x)[0] + 1.2
+    leg_pmos.place(Mos("pmosHV", 14, 0.45, 2, inner, seln, "drv"), x)
+
+    nmos_row.tie(x0 + 0.4)
+    leg_pmos.tie(x0 + 0.4)
+
+legs_right = legs_left + len(LEGS) * LEG_PITCH - 2.0
+leg_pmos.taps(legs_left - 3.5, legs_right)
+
+
+# ------------------------------------------------------------------------------------------------
+# sense clamp: below the legs on the DREF leg's axis, more than Magic's 8 um coupling halo away
+# from every drive net
+
+SNS_GAP = 9.0
+sns_slots = [("vdda", 0.6), ("s", TRACK), ("sns", TRACK), ("vss", 0.6)]
+sns_rail = nmos_row.rail - SNS_GAP
+sns_nmos_edge = sns_rail - DEPTH
+sns_channel = Channel(sns_nmos_edge - 0.6 - height(sns_slots), sns_slots)
+for net in ("vdda", "s", "sns", "vss"):
+    sns_channel.net(net)
+sns_nmos = Row(sns_channel, sns_nmos_edge, +1, sns_rail, "vss", "ptap1")
+sns_pmos = Row(sns_channel, sns_channel.bottom - 0.6, -1, sns_channel.bottom - 0.6 - DEPTH, "vdda", "ntap1")
+ports += ["sns", "s"]
+
+axis = legs_left + LEG_PITCH + 11.0
+x = sns_nmos.place(Resistor(4, 1.3, "sns", "s"), axis - 5.0)[0] + 1.2
+sns_nmos.place(Mos("nmosHV", 20, 0.6, 2, "s", "vss", "vss"), x)
+sns_pmos.place(Mos("pmosHV", 20, 0.6, 2, "s", "vdda", "vdda"), axis - 1.75)
+sns_left, sns_right = axis - 7.0, axis + 7.0
+sns_nmos.tie(sns_left + 0.6)
+sns_pmos.tie(sns_left + 0.6)
+sns_nmos.taps(sns_left, sns_right)
+sns_pmos.taps(sns_left, sns_right)
+rect("Metal1", sns_left, sns_rail - 0.4, sns_left + 1.0, nmos_row.rail + 0.4)
+rect("Metal1", sns_right - 1.0, sns_rail - 0.4, sns_right, nmos_row.rail + 0.4)
+link(sns_channel, channel, "vdda", legs_left + LEG_PITCH - 1.0)
+
+
+# ------------------------------------------------------------------------------------------------
+# transfer stage: beside the legs, its NMOS on the legs' tap strip; its two 192 um rppd run along
+# the top, and the delay capacitor sits below its NMOS
+# To add a device, append it to a row below and give a new net a free track.
+
+XFER_NETS = ["dly", "dsp", "dsn", "up", "upb", "drv_up", "vbp", "vbn", "d2", "g6", "tn", "tsn",
+             "vint", "vb1", "vb2", "tp", "tsp", "d2p", "g6p", "s5"]
+for slot, net in enumerate(XFER_NETS):
+    channel.net(net, f"t{slot}")
+ports += ["vint", "vb1", "vb2", "drv_up", "vbn", "vbp"]
+
+xfer_left = legs_right + 4.0
+XFER_DEPTH = 27.5    # for the 24 um fingers of M5p and the tail
+# a second tap strip on the channel side keeps every PMOS within 20 um of a tap (LU.a)
+near_tap = pmos_edge + 0.5
+xfer_pmos = Row(channel, pmos_edge + 1.6, +1, pmos_edge + 1.6 + XFER_DEPTH, "vdda", "ntap1")
+GAP = 2.5
+
+XFER_PMOS = [
+    ("pmosHV", 12, 2, 1, "dsp", "vbp", "vdda"),      # xmdp1, enable delay starve
+    ("pmosHV", 2, 0.6, 1, "dly", "drv_up", "dsp"),   # xmdp2
+    ("pmosHV", 1, 2, 1, "up", "dly", "vdda"),        # xmi1p
+    ("pmosHV", 4, 0.6, 1, "upb", "up", "vdda"),      # xmi2p
+    ("pmosHV", 3, 0.6, 1, "g6p", "up", "vdda"),      # xmoffp
+    ("pmosHV", 12, 2, 1, "d2", "d2", "vdda"),        # xm3
+    ("pmosHV", 6, 2, 1, "g6", "d2", "vdda"),         # xm4
+    ("pmosHV", 24, 2, 2, "tp", "vbp", "vdda"),       # xmtp, P half tail
+    ("pmosHV", 6, 0.6, 1, "tsp", "upb", "tp"),       # xmsp
+    ("pmosHV", 12, 4, 1, "vss", "vint", "tsp"),      # xm1p
+    ("pmosHV", 0.75, 4, 1, "d2p", "vb2", "tsp"),     # xm2p
+    ("pmosHV", 80, 0.6, 8, "drv", "g6p", "vdda"),    # xm6p
+]
+XFER_NMOS = [
+    ("nmosHV", 4, 2, 1, "dsn", "vbn", "vss"),        # xmdn1, enable delay starve
+    ("nmosHV", 1, 0.6, 1, "dly", "drv_up", "dsn"),   # xmdn2
+    ("nmosHV", 0.5, 2, 1, "up", "dly", "vss"),       # xmi1n
+    ("nmosHV", 2, 0.6, 1, "upb", "up", "vss"),       # xmi2n
+    ("nmosHV", 1, 0.6, 1, "g6", "up", "vss"),        # xmoffn
+    ("nmosHV", 8, 2, 2, "tn", "vbn", "vss"),         # xmtn, N half tail
+    ("nmosHV", 2, 0.6, 1, "tsn", "upb", "tn"),       # xmsn
+    ("nmosHV", 4, 4, 1, "vdda", "vint", "tsn"),      # xm1
+    ("nmosHV", 0.5, 4, 1, "d2", "vb1", "tsn"),       # xm2
+    ("nmosHV", 4, 2, 1, "d2p", "d2p", "vss"),        # xm3p
+    ("nmosHV", 2, 2, 1, "g6p", "d2p", "vss"),        # xm4p
+    ("nmosHV", 40, 0.6, 4, "drv", "g6", "vss"),      # xm6
+    ("nmosHV", 8, 2, 1, "g6", "g6", "s5"),           # xm5
+]
+
+x = xfer_left + 3.0
+for kind, w, l, ng, d, g, s in XFER_PMOS:
+    x = xfer_pmos.place(Mos(kind, w, l, ng, d, g, s), x)[0] + GAP
+x = xfer_left + 3.0
+for kind, w, l, ng, d, g, s in XFER_NMOS:
+    x = nmos_row.place(Mos(kind, w, l, ng, d, g, s), x)[0] + GAP
+
+# M5p at the right end, its source straight up to R5p
+R5_LENGTH = 192
+m5p = Mos("pmosHV", 24, 2, 1, "g6p", "g6p", "s5p")
+m5p_source = 202.0
+m5p_x = m5p_source - 0.17
+if m5p_x < x:
+    raise RuntimeError("the transfer stage's PMOS row runs into M5p")
+end, loose = xfer_pmos.place(m5p, m5p_x, loose=("s5p",))
+xfer_right = max(end, x) + 1.0
+
+rail_y = xfer_pmos.rail
+r5p_y, r5_y = rail_y + 2.5, rail_y + 5.0
+
+
+def long_resistor(y, right, bottom, top):
+    """A straight rppd along x, ends at x = right - R5_LENGTH - 0.56 (bottom) and right (top), both at y."""
+    device = Resistor(0.5, R5_LENGTH, top, bottom)
+    x0 = right - (R5_LENGTH + 0.28)
+    pcell("rppd", pya.DTrans(pya.DTrans.R270, x0, y + 0.25), **device.params)
+    return pya.DPoint(x0 - 0.28, y), pya.DPoint(right, y)
+
+
+r5p_left, r5p_right = long_resistor(r5p_y, m5p_source, "vdda", "s5p")
+cut("Via1", loose["s"].x, loose["s"].y)
+rect("Metal2", loose["s"].x - STUB / 2, loose["s"].y - 0.15, loose["s"].x + STUB / 2, r5p_right.y + 0.15)
+cut("Via1", r5p_right.x, r5p_right.y)
+cut("Via1", r5p_left.x, r5p_left.y)
+rect("Metal2", r5p_left.x - STUB / 2, leg_pmos.rail - 0.15, r5p_left.x + STUB / 2, r5p_left.y + 0.15)
+cut("Via1", r5p_left.x, leg_pmos.rail)
+
+r5_left, r5_right = long_resistor(r5_y, m5p_source + 6.0, "vss", "s5")
+for point, net in ((r5_left, "vss"), (r5_right, "s5")):
+    track = channel.land(net, point.x)
+    cut("Via1", point.x, point.y)
+    square("Metal2", point.x, point.y, PAD)
+    cut("Via2", point.x, point.y)
+    square("Metal3", point.x, point.y, PAD)
+    cut("Via3", point.x, point.y)
+    rect("Metal4", point.x - STUB / 2, track - 0.15, point.x + STUB / 2, point.y + 0.15)
+    cut("Via3", point.x, track)
+
+xfer_pmos.taps(xfer_left, xfer_right)
+pcell("ntap1", pya.DTrans(xfer_left, near_tap - 0.5), w=f"{xfer_right - xfer_left:g}u", l="1u")
+rect("NWell", xfer_left - 0.62, pmos_edge - 0.62, xfer_right + 0.62, xfer_pmos.edge)
+xfer_pmos.stub("vdda", xfer_left + 0.6, near_tap)
+nmos_row.taps(legs_left - 3.5, xfer_right)
+
+# delay capacitor: top plate (dly) by TopMetal1 and a Metal4 column to its track, bottom plate
+# (vss) by a Metal5 tab onto the tap strip
+column = xfer_left + 1.0
+cap_x, cap_y = column - 10.0, nmos_row.rail - 24.0
+pcell("cmim", pya.DTrans(cap_x, cap_y), w="20u", l="20u")
+rect("TopMetal1", column - 0.82, cap_y + 18.0, column + 0.82, cap_y + 22.8)
+square("TopVia1", column, cap_y + 22.0, 0.42)
+square("Metal5", column, cap_y + 22.0, 0.62)
+cut("Via4", column, cap_y + 22.0)
+track = channel.land("dly", column)
+rect("Metal4", column - STUB / 2, cap_y + 21.8, column + STUB / 2, track + 0.15)
+cut("Via3", column, track)
+
+tab = cap_x + 2.0
+rect("Metal5", tab - 0.5, cap_y + 20.0, tab + 0.5, nmos_row.rail + 0.3)
+for name in ("Via1", "Via2", "Via3", "Via4"):
+    cut(name, tab, nmos_row.rail)
+for name in ("Metal2", "Metal3", "Metal4"):
+    square(name, tab, nmos_row.rail, PAD)
+
+channel.draw()
+sns_channel.draw()
+for net in ports:
+    (sns_channel if net in ("sns", "s") else channel).label(net)
+
+layout.write(out)
