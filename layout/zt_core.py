@@ -402,6 +402,7 @@ xfer_pmos.taps(xfer_left, xfer_right)
 pcell("ntap1", pya.DTrans(xfer_left, near_tap - 0.5), w=f"{xfer_right - xfer_left:g}u", l="1u")
 rect("NWell", xfer_left - 0.62, pmos_edge - 0.62, xfer_right + 0.62, xfer_pmos.edge)
 xfer_pmos.stub("vdda", xfer_left + 0.6, near_tap)
+xfer_pmos.tie(xfer_left + 0.6)
 nmos_row.taps(legs_left - 3.5, xfer_right)
 
 # delay capacitor: top plate (dly) by TopMetal1 and a Metal4 column to its track, bottom plate
