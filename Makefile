@@ -7,9 +7,10 @@ CONFIG ?= signoff/zaptrace.toml
 
 .PHONY: all tables sizing bench signoff test clean
 
-all: cosim
+all: cosim layout
 
 include mk/logic.mk
+include mk/layout.mk
 
 tables: build/gmid/tt/sg13_hv_nmos.csv
 

@@ -270,6 +270,8 @@ for index, (pin, select) in enumerate(LEGS):
     leg_pmos.tie(x0 + 0.4)
 
 legs_right = legs_left + len(LEGS) * LEG_PITCH - 2.0
+# DRV's track starts left of the first leg, so that every leg lies along the same stretch of it
+channel.land("drv", legs_left - 1.0)
 leg_pmos.taps(legs_left - 3.5, legs_right)
 
 
