@@ -89,7 +89,6 @@ class Channel:
                     raise RuntimeError(f"tracks of {net} and {other} overlap")
             spans.setdefault(y, {})[net] = (left, right)
             rect("Metal3", left, y - width / 2, right, y + width / 2)
-        self.reach_drawn = True
 
     def label(self, net):
         y, width = self.y[self.slot_of[net]]
@@ -98,6 +97,8 @@ class Channel:
         core.shapes(layer["Metal3.pin"]).insert(pya.DText(net, x, y))
 
 
+def height(slots):
+    return sum(width for _, width in slots) + len(slots) * (TRACK_PITCH - TRACK)
 
 
 # devices, drawn in their own frame with the gate side up; a row turns them to face the channel
@@ -108,12 +109,11 @@ class Mos:
         self.nets = {"d": d, "g": g, "s": s}
         probe = variant(kind, self.params)
         strips = shapes_of(probe, "Metal1")
-        gates = [box for box in shapes_of(probe, "GatPoly")]
         finger = w / ng
         self.active_right = strips[-1].right + 0.07
         self.finger = finger
         self.source_strips, self.drain_strips = strips[0::2], strips[1::2]
-        self.gates = gates
+        self.gates = shapes_of(probe, "GatPoly")
         self.left, self.right = -0.62, self.active_right + 0.62
         self.top, self.bottom = finger + 1.34, -0.70
 
@@ -217,16 +217,14 @@ def link(channel_from, channel_to, net, x):
     cut("Via3", x, high)
 
 
-
-def height(slots):
-    return sum(width for _, width in slots) + len(slots) * (TRACK_PITCH - TRACK)
-
-
 # ------------------------------------------------------------------------------------------------
 # main channel: supplies and DRV across the core, numbered tracks local to a leg or to the
 # transfer stage
 
-LOCAL = 20
+# The transfer stage's nets take one numbered track each, and a leg's four nets the first four.
+XFER_NETS = ["dly", "dsp", "dsn", "up", "upb", "drv_up", "vbp", "vbn", "d2", "g6", "tn", "tsn",
+             "vint", "vb1", "vb2", "tp", "tsp", "d2p", "g6p", "s5"]
+LOCAL = len(XFER_NETS)
 channel = Channel(0.0, [("vss", 0.6), ("drv", 0.6)] + [(f"t{index}", TRACK) for index in range(LOCAL)] + [("vdda", 0.6)])
 for net in ("vss", "drv", "vdda"):
     channel.net(net)
@@ -307,10 +305,9 @@ link(sns_channel, channel, "vdda", legs_left + LEG_PITCH - 1.0)
 # ------------------------------------------------------------------------------------------------
 # transfer stage: beside the legs, its NMOS on the legs' tap strip; its two 192 um rppd run along
 # the top, and the delay capacitor sits below its NMOS
-# To add a device, append it to a row below and give a new net a free track.
+# A new device is one more line in XFER_PMOS or XFER_NMOS, a new net one more name in XFER_NETS
+# (a track of its own), and a new capacitor one more mim() call.
 
-XFER_NETS = ["dly", "dsp", "dsn", "up", "upb", "drv_up", "vbp", "vbn", "d2", "g6", "tn", "tsn",
-             "vint", "vb1", "vb2", "tp", "tsp", "d2p", "g6p", "s5"]
 for slot, net in enumerate(XFER_NETS):
     channel.net(net, f"t{slot}")
 ports += ["vint", "vb1", "vb2", "drv_up", "vbn", "vbp"]
@@ -359,7 +356,8 @@ x = xfer_left + 3.0
 for kind, w, l, ng, d, g, s in XFER_NMOS:
     x = nmos_row.place(Mos(kind, w, l, ng, d, g, s), x)[0] + GAP
 
-# M5p at the right end, its source straight up to R5p
+# M5p at the right end, its source straight up to R5p. Its place sets where the rppd's far ends
+# land: R5p's on the legs' tap strip (vdda) and R5's column in the free gap after the DOFF leg.
 R5_LENGTH = 192
 m5p = Mos("pmosHV", 24, 2, 1, "g6p", "g6p", "s5p")
 m5p_source = 202.0
@@ -407,25 +405,30 @@ xfer_pmos.stub("vdda", xfer_left + 0.6, near_tap)
 xfer_pmos.tie(xfer_left + 0.6)
 nmos_row.taps(legs_left - 3.5, xfer_right)
 
-# delay capacitor: top plate (dly) by TopMetal1 and a Metal4 column to its track, bottom plate
-# (vss) by a Metal5 tab onto the tap strip
-column = xfer_left + 1.0
-cap_x, cap_y = column - 10.0, nmos_row.rail - 24.0
-pcell("cmim", pya.DTrans(cap_x, cap_y), w="20u", l="20u")
-rect("TopMetal1", column - 0.82, cap_y + 18.0, column + 0.82, cap_y + 22.8)
-square("TopVia1", column, cap_y + 22.0, 0.42)
-square("Metal5", column, cap_y + 22.0, 0.62)
-cut("Via4", column, cap_y + 22.0)
-track = channel.land("dly", column)
-rect("Metal4", column - STUB / 2, cap_y + 21.8, column + STUB / 2, track + 0.15)
-cut("Via3", column, track)
 
-tab = cap_x + 2.0
-rect("Metal5", tab - 0.5, cap_y + 20.0, tab + 0.5, nmos_row.rail + 0.3)
-for name in ("Via1", "Via2", "Via3", "Via4"):
-    cut(name, tab, nmos_row.rail)
-for name in ("Metal2", "Metal3", "Metal4"):
-    square(name, tab, nmos_row.rail, PAD)
+def mim(top, column, side):
+    """A square cap_cmim below the NMOS tap strip: its top plate by TopMetal1 and a Metal4 column at
+    x = column to the track of net top, its bottom plate (vss) by a Metal5 tab onto the strip."""
+    x, y = column - side / 2, nmos_row.rail - side - 4.0
+    pcell("cmim", pya.DTrans(x, y), w=f"{side:g}u", l=f"{side:g}u")
+    rect("TopMetal1", column - 0.82, y + side - 2.0, column + 0.82, y + side + 2.8)
+    square("TopVia1", column, y + side + 2.0, 0.42)
+    square("Metal5", column, y + side + 2.0, 0.62)
+    cut("Via4", column, y + side + 2.0)
+    track = channel.land(top, column)
+    rect("Metal4", column - STUB / 2, y + side + 1.8, column + STUB / 2, track + 0.15)
+    cut("Via3", column, track)
+
+    tab = x + 2.0
+    rect("Metal5", tab - 0.5, y + side, tab + 0.5, nmos_row.rail + 0.3)
+    for name in ("Via1", "Via2", "Via3", "Via4"):
+        cut(name, tab, nmos_row.rail)
+    for name in ("Metal2", "Metal3", "Metal4"):
+        square(name, tab, nmos_row.rail, PAD)
+
+
+# delay capacitor Cd, its column left of the stage's first devices
+mim("dly", xfer_left + 1.0, 20.0)
 
 channel.draw()
 sns_channel.draw()
