@@ -9,8 +9,8 @@ Cx/Cref. The front end follows "Features and Design Constraints for an Optimized
 for Capacitive Sensors With a Wide Dynamic Range" (Heidary and Meijer), Sections II and III and
 Appendix A.
 
-This is the first cut: every block is transistors (schematic, not drawn yet) and the whole converter
-runs at the typical corner with its sequencer in the loop.
+This is the first cut: every block is transistors and the whole converter runs at the typical
+corner with its sequencer in the loop. zt_core is drawn, and the other blocks are schematics.
 
 ## Block diagram
 
@@ -32,15 +32,17 @@ runs at the typical corner with its sequencer in the loop.
                                   zt_sequencer (SystemVerilog, 1.2 V) <----------+--> OUT
 ```
 
-zt_core (selector, four clamps, transfer stage) is the part that will be drawn. The analog top
-zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and zt_levelshift.
+zt_core (selector, four clamps, transfer stage) is drawn by `layout/zt_core.py` and signed off
+on its own by `signoff/zt_core.toml`; `doc/zt_core_layout.rst` describes the drawing and its
+results. The analog top zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and zt_levelshift.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and comes from one whole run of
-`.ci/run` on a clean clone (`signoff run signoff/zaptrace.toml` on commit 01a27c8, whose
-circuits, benches and configuration are those of this release; corners tt: 3.3 V, 27 C; slow:
-ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). That run took
+Every figure below is from the schematic (these rows do not simulate the drawn core yet) and
+comes from one whole run of `.ci/run` on a clean clone (`signoff run signoff/zaptrace.toml` on
+commit 01a27c8, whose circuits, benches and configuration are those of this release; corners
+tt: 3.3 V, 27 C; slow: ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap
+bcs). That run took
 68 minutes on 8 cores and ended SIGNOFF FAIL, because the slow-corner ratio miss was not listed
 yet. Every row that it missed now stands in `signoff/pending` with its reason, which makes the
 verdict of the same figures SIGNOFF OPEN.
@@ -90,7 +92,7 @@ Run the tests, which are the Python tests and then `signoff run` on every config
 
 Both commands install the Python packages they need and build what they use. One bench at one
 corner runs with `make bench BENCH=ratio CORNER=slow`; the gm/ID tables with `make tables`; the
-sizing scripts with `make sizing`.
+sizing scripts with `make sizing`; the core's GDS with `make layout`, which `make all` includes.
 
 ## Files
 
@@ -99,7 +101,8 @@ sizing scripts with `make sizing`.
 | cells/ | one SPICE subcircuit a file: zt_clamp, zt_selector, zt_xfer, zt_core, zt_ota, zt_comp, zt_bias, zt_levelshift, zaptrace_cap |
 | rtl/ | the sequencer, its d_cosim wrapper and its reset testbench |
 | benches/ | ngspice decks of the sign-off benches and the digital side that every transient bench uses |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (zaptrace, zt_core), the locked limits and the pending list |
 | zaptrace/ | gm/ID tables, sizing scripts, period extraction, M and lambda |
+| layout/ | the KLayout script that draws zt_core, and the one that draws its picture |
 | tests/ | Python tests; tests/cases/ holds their inputs |
-| doc/ | porting note, design review, first-cut runs, design failure notes |
+| doc/ | porting note, design review, first-cut runs, drawn core, design failure notes |
