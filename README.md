@@ -40,9 +40,9 @@ results. The analog top zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and
 
 Every figure below is from the schematic (these rows do not simulate the drawn core yet) and comes
 from one whole run of `.ci/run` on a clean clone (`signoff run signoff/zaptrace.toml` on commit
-01a27c8, whose circuits, benches and configuration are those of this release; corners tt: 3.3 V, 27
-C; slow: ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). That run took
-68 minutes on 8 cores and ended SIGNOFF FAIL, because the slow-corner ratio miss was not listed
+01a27c8, whose circuits, benches and configuration are those of this release; corners tt: 3.3 V,
+27 C; slow: ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). That run
+took 68 minutes on 8 cores and ended SIGNOFF FAIL, because the slow-corner ratio miss was not listed
 yet. Every row that it missed now stands in `signoff/pending` with its reason, which makes the
 verdict of the same figures SIGNOFF OPEN.
 
