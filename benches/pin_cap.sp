@@ -25,7 +25,7 @@ vsoff sel_off 0 0
 vsref sel_ref 0 0
 vsx sel_x 0 0
 
-* Every pin sits at VSS, as a held electrode does; the selected one carries the test signal and
+* Every pin sits at VSS, as a held electrode does. The selected one carries the test signal and
 * takes DRV with it through its transmission gate. SNS and S stay on the integrator's virtual
 * ground, and the current into their sources gives the coupling.
 vdoff doff 0 dc 0 ac 0
@@ -39,8 +39,8 @@ xcore vdda 0 doff dref dx sns s drv vint vb1 vb2 drv_up sel_off sel_ref sel_x vb
 vcal cal 0 dc 0 ac 0
 ccal cal sns 5f
 
-* The extracted core holds floating pieces (resistor bodies), so every node gets a 1 TOhm shunt;
-* it adds to the real part of the current only.
+* The extracted core holds floating pieces (resistor bodies), so every node gets a 1 TOhm shunt.
+* It adds to the real part of the current only.
 .option rshunt=1e12 itl1=1000
 
 .control
