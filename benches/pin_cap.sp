@@ -27,16 +27,23 @@ vsx sel_x 0 0
 
 * Every pin sits at VSS, as a held electrode does. The selected one carries the test signal and
 * takes DRV with it through its transmission gate. SNS and S stay on the integrator's virtual
-* ground, and the current into their sources gives the coupling.
-vdoff doff 0 dc 0 ac 0
-vdref dref 0 dc 0 ac 0
-vdx dx 0 dc 0 ac 0
-vsns sns 0 {vdd/2}
-vs s 0 {vdd/2}
+* ground, and the current into their sources gives the coupling. Each is fed through 100 Ohm, as
+* from a sensor electrode.
+vdoff doff_e 0 dc 0 ac 0
+vdref dref_e 0 dc 0 ac 0
+vdx dx_e 0 dc 0 ac 0
+vsns sns_e 0 {vdd/2}
+vs s_e 0 {vdd/2}
+roff doff_e doff 100
+rref dref_e dref 100
+rx dx_e dx 100
+rsns sns_e sns 100
+rs s_e s 100
 xcore vdda 0 doff dref dx sns s drv vint vb1 vb2 drv_up sel_off sel_ref sel_x vbn vbp zt_core
 
 * a known coupling from a pin of the bench's own, measured the same way
-vcal cal 0 dc 0 ac 0
+vcal cal_e 0 dc 0 ac 0
+rcal cal_e cal 100
 ccal cal sns 5f
 
 * The extracted core holds floating pieces (resistor bodies), so every node gets a 1 TOhm shunt.
