@@ -55,7 +55,8 @@ Pin capacitance
 ---------------
 
 The bench ``benches/pin_cap.sp`` runs an .ac at 1 MHz on the extracted core (capacitance only).
-Every drive pin sits at VSS and SNS and S at VDDA/2, as on the integrator's virtual ground. For
+Every drive pin sits at VSS and SNS and S at VDDA/2, as on the integrator's virtual ground, each
+fed through 100 Ohm. For
 each pin in turn, its select line is set high, 1 V of test signal is put on the pin (the
 transmission gate takes DRV with it), and the imaginary part of the current into the SNS and S
 sources gives C(pin-SNS). A 5 fF bench capacitor from a pin of the bench's own is measured the
