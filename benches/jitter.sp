@@ -29,7 +29,7 @@ cref vmid 0 20p
 vdir dir 0 {vdd}
 vco1 co1 0 0
 vco2 co2 0 0
-xota vdda 0 vmid s vint co1 co2 dir vbn vbp zt_ota
+xota vdda 0 vmid s vint co1 co2 dir 0 vbn vbp zt_ota
 cpins s 0 {cx+3p}
 cxfer vint 0 0.2p
 * The inductor closes the integrator at DC only, so the operating point exists.

@@ -22,7 +22,7 @@ vco co1 0 0
 
 * transfer stage driven from the probe, integrator returns vint
 xcore vdda 0 doff dref dx sns s drv vint_x vb1 vb2 drv_up sel_off sel_ref sel_x ibias vbp zt_core
-xota vdda 0 vmid s vint co1 co1 dir ibias vbp zt_ota
+xota vdda 0 vmid s vint co1 co1 dir 0 ibias vbp zt_ota
 xcomp vdda 0 vint vmid cmp ibias vbp zt_comp
 ccmp cmp 0 20f
 

@@ -23,7 +23,7 @@ vref vref 0 {vdd/2}
 vdir dir 0 {vdd}
 vco1 co1 0 0
 vco2 co2 0 {vdd}
-xota vdda 0 vmid s vint co1 co2 dir vbn vbp zt_ota
+xota vdda 0 vmid s vint co1 co2 dir 0 vbn vbp zt_ota
 * Co1, Co2 and 0.5 pF of wire sit inside the block, so the bench adds the rest of C_S.
 cs s 0 {cs-6.5p}
 * The inductor closes the integrator at DC only, so the operating point exists.

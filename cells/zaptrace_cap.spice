@@ -3,7 +3,7 @@
 xbias vdda vss ibias vbp vb1 vmid vb2 zt_bias
 xls vddd vdda vss sel_off sel_ref sel_x drv_up co1 co2 dir cmp_h sel_off_h sel_ref_h sel_x_h drv_up_h co1_h co2_h dir_h cmp_d zt_levelshift
 xcore vdda vss doff dref dx sns s drv vint vb1 vb2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
-xota vdda vss vmid s vint co1_h co2_h dir_h ibias vbp zt_ota
+xota vdda vss vmid s vint co1_h co2_h dir_h vss ibias vbp zt_ota
 xcomp vdda vss vint vmid cmp_h ibias vbp zt_comp
 
 * estimated wire loads

@@ -1,6 +1,6 @@
 * Integrator OTA with Cint, the Co drivers and the I_int sources
 
-.subckt zt_ota vdda vss vmid s vint co1 co2 dir vbn vbp
+.subckt zt_ota vdda vss vmid s vint co1 co2 dir hold vbn vbp
 
 * bias filter
 XRfn vbn vbnf vss rhigh w=0.5u l=200u b=0
@@ -84,18 +84,43 @@ XMBPP rp pub gp vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * I_int sources, cascoded and steered between s and a rail
 * The cascodes keep the steered drains off the filtered gates. Without them every DIR edge
 * coupled into gn and gp, and the filters averaged a channel-dependent share of it into I_int.
+* Each source feeds two equal cascodes. While HOLD is high the second one goes to the rail, so
+* a hidden half runs at I_int/2 and the source's own operating point does not move.
 XMIN xcn gn sn vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, long for flicker noise
 XRSN sn vss vss rppd w=0.5u l=800u b=0 $ about 420 kOhm, divides the gate noise by about 8
-XMCN xn vcin xcn vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNS s dir xn vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small switch for low injection
-XMND vdda dirb xn vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCNA xna vcin xcn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCNB xnb vcin xcn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNSA s dir xna vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small switches for low injection
+XMNDA vdda dirb xna vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNSB s dirf xnb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNDB vdda dirfb xnb vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIP xcp gp spp vdda sg13_hv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 2 uA, long for flicker noise
 XRSP vdda spp vss rppd w=0.5u l=800u b=0 $ about 420 kOhm
-XMCP xp vcip xcp vdda sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMPS s dir xp vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPD vss dirb xp vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCPA xpa vcip xcp vdda sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMCPB xpb vcip xcp vdda sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMPSA s dir xpa vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDA vss dirb xpa vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPSB s dirp xpb vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDB vss dirpb xpb vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* steering logic
+* dirf (N half b to s) = DIR and not HOLD; dirp (P half b to s, active low) = DIR or HOLD
 XMDP dirb dir vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDN dirb dir vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHP holdb hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHN holdb hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMF1P dirfb dir vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NAND of DIR and not HOLD
+XMF2P dirfb holdb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF1N dirfb dir fm vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF2N fm holdb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF3P dirf dirfb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF3N dirf dirfb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG1P gm dir vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR of DIR and HOLD
+XMG2P dirpb hold gm vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMG1N dirpb dir vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG2N dirpb hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG3P dirp dirpb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMG3N dirp dirpb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Co driver bias, local diodes
 * The drivers' large current sources kick their gates at every edge, so they get diodes of their
@@ -170,6 +195,15 @@ Xwl_vcip vcip vss cparasitic c=3f
 Xwl_vcn vcn vss cparasitic c=3f
 Xwl_xcn xcn vss cparasitic c=3f
 Xwl_xcp xcp vss cparasitic c=3f
-Xwl_xn xn vss cparasitic c=3f
-Xwl_xp xp vss cparasitic c=3f
+Xwl_xna xna vss cparasitic c=3f
+Xwl_xnb xnb vss cparasitic c=3f
+Xwl_xpa xpa vss cparasitic c=3f
+Xwl_xpb xpb vss cparasitic c=3f
+Xwl_holdb holdb vss cparasitic c=3f
+Xwl_dirf dirf vss cparasitic c=3f
+Xwl_dirfb dirfb vss cparasitic c=3f
+Xwl_dirp dirp vss cparasitic c=3f
+Xwl_dirpb dirpb vss cparasitic c=3f
+Xwl_fm fm vss cparasitic c=3f
+Xwl_gm gm vss cparasitic c=3f
 .ends zt_ota

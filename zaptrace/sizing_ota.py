@@ -46,8 +46,8 @@ MIRRORS = [
 
 # device, width, length, reason
 FIXED = [
-    ("xmns", 1e-6, 0.5e-6, "I_int steering switch, small for little injected charge"),
-    ("xmps", 2e-6, 0.5e-6, "I_int steering switch"),
+    ("xmnsa", 1e-6, 0.5e-6, "I_int steering switch, small for little injected charge"),
+    ("xmpsa", 2e-6, 0.5e-6, "I_int steering switch"),
     ("xmin", 4e-6, 4e-6, "I_int sink, long for flicker noise, same as its replica xmrn"),
     ("xmip", 12e-6, 4e-6, "I_int source, long for flicker noise, same as its replica xmrpd"),
     ("xms1n", 12e-6, 0.5e-6, "driver switch on the rail side, small drop at 40 uA"),
