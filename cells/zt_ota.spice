@@ -2,18 +2,18 @@
 
 .subckt zt_ota vdda vss vmid s vint co1 co2 dir hold vbn vbp
 
-* bias filter
-XRfn vbn vbnf vss rhigh w=0.5u l=200u b=0
-XMFN vss vbnf vss vss sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
-XRfp vbp vbpf vss rhigh w=0.5u l=200u b=0
-XMFP vdda vbpf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
+* bias decoupling
+* The Co drivers take their bias from local diodes, so vbn and vbp stay quiet and feed the
+* amplifier and the I_int replicas directly. A filter resistor here was the largest noise source.
+XMFN vss vbn vss vss sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
+XMFP vdda vbp vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
 
 * input pair, folded into NMOS cascodes
-XMT tail vbpf vdda vdda sg13_hv_pmos w=96u l=2u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u $ 16 uA tail, 8 bias units
+XMT tail vbp vdda vdda sg13_hv_pmos w=96u l=2u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u $ 16 uA tail, 8 bias units
 XM1 f1 s tail tail sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ gm/ID about 18 for GBW and low noise
 XM2 f2 vmid tail tail sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-XMN1 f1 vbnf vss vss sg13_hv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 12 uA: the pair's 8 uA and 4 uA for the cascode
-XMN2 f2 vbnf vss vss sg13_hv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XMN1 f1 vbn vss vss sg13_hv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 12 uA: the pair's 8 uA and 4 uA for the cascode
+XMN2 f2 vbn vss vss sg13_hv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 XMC1 a1 vcn f1 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMC2 n2 vcn f2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMP3 a1 a1 vdda vdda sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ 4 uA mirror
@@ -24,15 +24,15 @@ XMP4 p2 a1 vdda vdda sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd
 * output pair from the bias current alone, so it does not move with VDDA.
 XMABN p2 vabn n2 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMABP n2 vabp p2 vdda sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMBA1 vabn vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
+XMBA1 vabn vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
 XMDN2 vabn vabn dn vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of MABN
 XMDN1 dn dn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ M6 is 16 of these
-XMBA2 vabp vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit
+XMBA2 vabp vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit
 XMDP2 vabp vabp dp vdda sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ replica of MABP
 XMDP1 dp dp vdda vdda sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ M7 is 16 of these
 
 * cascode bias
-XMBC vcn vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
+XMBC vcn vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
 XMVC vcn vcn vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode, holds the fold nodes near 0.4 V
 
 * output stage, about 32 uA idle
@@ -47,33 +47,34 @@ XCc2 nz2 vint cap_cmim w=26u l=26u
 XCint s vint cap_cmim w=109.5u l=109.5u $ 18 pF
 
 * I_int bias
-* The I_int gates come from degenerated replicas through a filter of about 2 kHz, below the
-* chopper-cycle rate. Without it the bias chain's noise, integrated on Cint, dominated the jitter.
-XMRP rn vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit into the N replica
+* The I_int gates come from degenerated replicas through a filter of about 10 kHz. Without it
+* the bias chain's noise, integrated on Cint, dominated the jitter. A slower filter cut the noise
+* a little more but took several frames to settle after power-up.
+XMRP rn vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit into the N replica
 XMRN rn rn rsn vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of MIN
 XRRN rsn vss vss rppd w=0.5u l=800u b=0 $ replica of RSN
 XRGN rn gn vss rhigh w=0.5u l=4000u b=0 $ about 11 MOhm
-XCGN vss gn vss vss sg13_hv_nmos w=42u l=42u ng=1 as=14.28p ad=14.28p ps=84.68u pd=84.68u $ gate capacitor, about 7.5 pF
-XMRN2 rp vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit out of the P replica
+XCGN vss gn vss vss sg13_hv_nmos w=19u l=19u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u $ gate capacitor, about 1.5 pF
+XMRN2 rp vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit out of the P replica
 XMRPD rp rp rsp vdda sg13_hv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ replica of MIP
 XRRP vdda rsp vss rppd w=0.5u l=800u b=0 $ replica of RSP
 XRGP rp gp vss rhigh w=0.5u l=4000u b=0 $ about 11 MOhm
-XCGP vdda gp vdda vdda sg13_hv_pmos w=42u l=42u ng=1 as=14.28p ad=14.28p ps=84.68u pd=84.68u $ gate capacitor, about 7.5 pF
+XCGP vdda gp vdda vdda sg13_hv_pmos w=19u l=19u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u $ gate capacitor, about 1.5 pF
 
 * I_int cascode gates, a replica resistor plus a weak diode
-XMCB1 vcin vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
+XMCB1 vcin vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
 XMCD1 vcin vcin rcn vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRCN rcn vss vss rppd w=0.5u l=800u b=0
-XMCB2 vcip vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit
+XMCB2 vcip vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit
 XMCD2 vcip vcip rcp vdda sg13_hv_pmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRCP vdda rcp vss rppd w=0.5u l=800u b=0
 
 * start-up bypass of the gate filters
-* The filters alone would settle in some 500 us. A supply ramp couples pu high through XCPU, and
-* the transmission gates short both filter resistors until the weak sink has pulled pu low, some
-* 30 us later. The gates are off after that and add no noise.
+* A supply ramp couples pu high through XCPU, and the transmission gates short both filter
+* resistors until the weak sink has pulled pu low, some 30 us later. The gates are off after
+* that and add no noise, and the filters settle the rest long before the first frame.
 XCPU vdda pu cap_cmim w=25.7u l=25.7u $ 1 pF
-XMPU pu vbnf vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 50 nA
+XMPU pu vbn vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 50 nA
 XMUP pub pu vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUN pub pu vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBN rn pu gn vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -125,9 +126,9 @@ XMG3N dirp dirpb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 * Co driver bias, local diodes
 * The drivers' large current sources kick their gates at every edge, so they get diodes of their
 * own instead of sharing vbn and vbp with the precision sources.
-XMKP1 kn vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
+XMKP1 kn vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
 XMKN1 kn kn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMKN2 kp vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit
+XMKN2 kp vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit
 XMKP2 kp kp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XCKN kn vss cap_cmim w=26u l=26u $ 1 pF each, so a driver edge moves its bias little
 XCKP kp vdda cap_cmim w=26u l=26u
@@ -188,8 +189,6 @@ Xwl_spp spp vss cparasitic c=3f
 Xwl_tail tail vss cparasitic c=3f
 Xwl_vabn vabn vss cparasitic c=3f
 Xwl_vabp vabp vss cparasitic c=3f
-Xwl_vbnf vbnf vss cparasitic c=3f
-Xwl_vbpf vbpf vss cparasitic c=3f
 Xwl_vcin vcin vss cparasitic c=3f
 Xwl_vcip vcip vss cparasitic c=3f
 Xwl_vcn vcn vss cparasitic c=3f
