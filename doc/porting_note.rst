@@ -28,23 +28,35 @@ the README's results table names.
        below Vb1. The shortest half is VDDA Co/I_int = 4.5 us at 3.0 V, which leaves room
        for the integrator lag with up to 320 pF on the sense node.
    * - Source resistor and shaped drive
-     - rppd of 100 kOhm in the source of M5 (and M5p); M6 40/0.6 um, M6p 80/0.6 um; the pair
-       transistor on Vb1 (Vb2) is 8 (16) times narrower than the one on Vint
+     - rppd of 150 kOhm in the source of M5 and 200 kOhm in that of M5p; M6 40/0.6 um, M6p
+       80/0.6 um; the pair transistor on Vb1 (Vb2) is 8 (16) times narrower than the one on Vint
      - M6 is driven through the M5 diode plus resistor, so its current grows much faster than
        the pair's output. The narrow pair transistor moves the balance point so that the
-       stage gives a few uA at Vb1 and its peak only at large lag. At tt the N half gives
-       4 uA with Vint at Vb1, 47 uA at 0.275 V of lag and 250 uA at 0.65 V (n = 125); the
-       P half 6, 30 and 120 uA.
+       stage gives a few uA at Vb1 and its peak only at large lag. The P half got the larger
+       resistor because its PMOS is weaker: with 100 kOhm it left the electrode 0.75 V short of
+       VDDA 3 us into a transfer of 1 pF behind 100 pF of cable at the fast corner.
    * - P half of the transfer stage
      - Mirror image of the N half, PMOS pair on Vint and Vb2
      - The sense pin stays on virtual ground, so the rising electrode edge is integrated
        too and must be throttled as well.
-   * - Delayed hand-over between the halves
-     - DRV_UP reaches the two halves through a current-starved delay of about 0.5 us
-     - At the start of a sensor half, Co2 ramps for 300 ns. A stage that turned on with the
-       step would see the full lag of VDDA/4 and push its peak current into S before Vint
-       has moved. After the delay the stage starts near VDDA/12 of lag. Until then the old
-       half keeps the electrode at its rail.
+   * - Delayed hand-over and soft start of the transfer stage
+     - DRV_UP reaches the two halves through a current-starved delay of about 0.6 us; each
+       half's tail then rises over about 0.5 us, its gate relaxing from a local diode through
+       0.5 MOhm onto 1 pF, from a divider that holds it just below threshold while the half is off
+     - The stage must start only once the Co ramp (300 ns) has passed the integrator's lag.
+       It must not start much later either, because I_int keeps widening the lag (0.11 V/us)
+       and a later start meets a larger lag and a larger burst. The soft start lets the current
+       into S rise no faster than the integrator follows. We chose it over a stage throttled
+       by S's excursion because the class-AB integrator holds S within a few tens of mV during
+       a transfer, too little to throttle on. Held at the rail while off, the tail gates gave
+       up to 2.5 us of dead time at the slow corner before the current started.
+   * - Class-AB integrator OTA
+     - Folded-cascode first stage (PMOS pair 120/1 um at 16 uA), output pair M6/M7 of about
+       35 uA idle set by translinear loops, Miller compensation of 2 x 1 pF to both output gates
+     - The transfer current flows through Cint, so the output must source and sink more than
+       the burst. The first cut's class-A output sourced 48 uA and let S dip 0.21 V at 100 pF.
+       Its output current source sat on the filtered bias line and coupled each Vint step into
+       the bias of the pair and the I_int replicas, which kept a memory of the previous half.
    * - Chop order
      - + - + - (A B A B)
      - With the sense pin fixed, two like transfers in a row need an edge hidden from S.
@@ -54,10 +66,15 @@ the README's results table names.
      - Co ramps of about 300 ns (334 ns rising, 301 ns falling at tt), blanking of 340 ns
      - The sg13_hv logic edges would otherwise kick Vint back through the hysteresis.
    * - I_int sources
-     - 2 uA sink and source with L = 4 um and about 420 kOhm of rppd in their sources, gates
-       from degenerated replicas through a 2 kHz filter, bypassed for the first 30 us
+     - 2 uA sink and source with L = 4 um and about 420 kOhm of rppd in their sources,
+       cascoded, gates from degenerated replicas through a 10 kHz filter, bypassed for the
+       first 30 us; each source feeds two equal cascodes, one of which goes to the rail while
+       HOLD is high
      - The flicker and resistor noise of the bias chain, integrated on Cint, set the jitter.
-       The slower filter needs the start-up bypass so that the first frame is not lost.
+       The cascodes keep the steered drains off the filtered gates, so I_int does not follow
+       the duty of the halves. The first cut's 2 kHz filter settled too slowly for the first
+       frame (M moved by 240 ppm from the first frame to the second at 10 pF), so the filter
+       is faster and the bias line's own filter resistor, the largest noise source, is gone.
    * - Logic supply
      - Sequencer at 1.2 V, level shifters to VDDA
      - The kit's standard cells are 1.2 V cells.
