@@ -35,6 +35,28 @@ def cut(name, x, y):
     square(name, x, y, CUT)
 
 
+# Every vertical Metal4 wire is kept here, so that crossings of two nets stop the script.
+columns = []
+
+
+def column(net, x, y1, y2):
+    box = pya.DBox(x - STUB / 2, min(y1, y2), x + STUB / 2, max(y1, y2))
+    for other, other_box in columns:
+        if other != net and box.enlarged(0.21, 0.21).overlaps(other_box):
+            raise RuntimeError(f"Metal4 columns of {net} and {other} meet at x = {x:.2f}")
+    columns.append((net, box))
+    core.shapes(layer["Metal4"]).insert(box)
+
+
+def free_column(x, y1, y2, step=0.1):
+    """The first x from the one given rightwards where a Metal4 column from y1 to y2 meets no other."""
+    while True:
+        box = pya.DBox(x - STUB / 2, min(y1, y2), x + STUB / 2, max(y1, y2)).enlarged(0.21, 0.21)
+        if not any(box.overlaps(other) for _, other in columns):
+            return x
+        x += step
+
+
 variants = {}
 
 
@@ -192,7 +214,7 @@ class Row:
             cut("Via2", x, y)
             square("Metal3", x, y, PAD)
             cut("Via3", x, y)
-            rect("Metal4", x - STUB / 2, y + 0.15, x + STUB / 2, track - 0.15)
+            column(net, x, y + 0.15, track - 0.15)
             cut("Via3", x, track)
 
     def tie(self, x):
@@ -212,7 +234,7 @@ class Row:
 def link(channel_from, channel_to, net, x):
     """A Metal4 column between the tracks of one net in two channels."""
     low, high = sorted((channel_from.land(net, x), channel_to.land(net, x)))
-    rect("Metal4", x - STUB / 2, low - 0.15, x + STUB / 2, high + 0.15)
+    column(net, x, low - 0.15, high + 0.15)
     cut("Via3", x, low)
     cut("Via3", x, high)
 
@@ -222,8 +244,8 @@ def link(channel_from, channel_to, net, x):
 # transfer stage
 
 # The transfer stage's nets take one numbered track each, and a leg's four nets the first four.
-XFER_NETS = ["dly", "dsp", "dsn", "up", "upb", "drv_up", "vbp", "vbn", "d2", "g6", "tn", "tsn",
-             "vint", "vb1", "vb2", "tp", "tsp", "d2p", "g6p", "s5"]
+XFER_NETS = ["dly", "dsp", "dsn", "up", "drv_up", "vbp", "vbn", "d2", "g6", "tsn", "vint", "vb1",
+             "vb2", "tsp", "d2p", "g6p", "s5", "tbn", "gtn", "pgn", "tbp", "gtp", "pgp"]
 LOCAL = len(XFER_NETS)
 channel = Channel(0.0, [("vss", 0.6), ("drv", 0.6)] + [(f"t{index}", TRACK) for index in range(LOCAL)] + [("vdda", 0.6)])
 for net in ("vss", "drv", "vdda"):
@@ -303,10 +325,11 @@ link(sns_channel, channel, "vdda", legs_left + LEG_PITCH - 1.0)
 
 
 # ------------------------------------------------------------------------------------------------
-# transfer stage: beside the legs, its NMOS on the legs' tap strip; its two 192 um rppd run along
-# the top, and the delay capacitor sits below its NMOS
+# transfer stage: beside the legs, its NMOS on the legs' tap strip; its resistors in one field
+# above its PMOS row, and its three capacitors below its NMOS row
 # A new device is one more line in XFER_PMOS or XFER_NMOS, a new net one more name in XFER_NETS
-# (a track of its own), and a new capacitor one more mim() call.
+# (a track of its own), a new resistor one more chain in the field, and a new capacitor one more
+# mim() call.
 
 for slot, net in enumerate(XFER_NETS):
     channel.net(net, f"t{slot}")
@@ -323,12 +346,13 @@ XFER_PMOS = [
     ("pmosHV", 12, 2, 1, "dsp", "vbp", "vdda"),      # xmdp1, enable delay starve
     ("pmosHV", 2, 0.6, 1, "dly", "drv_up", "dsp"),   # xmdp2
     ("pmosHV", 1, 2, 1, "up", "dly", "vdda"),        # xmi1p
-    ("pmosHV", 4, 0.6, 1, "upb", "up", "vdda"),      # xmi2p
     ("pmosHV", 3, 0.6, 1, "g6p", "up", "vdda"),      # xmoffp
+    ("pmosHV", 2, 0.6, 1, "pgp", "up", "vdda"),      # xmgp
+    ("pmosHV", 12, 2, 1, "tbp", "tbp", "vdda"),      # xmdtp, P tail bias
+    ("pmosHV", 12, 2, 1, "tbn", "vbp", "vdda"),      # xmbtn
     ("pmosHV", 12, 2, 1, "d2", "d2", "vdda"),        # xm3
     ("pmosHV", 6, 2, 1, "g6", "d2", "vdda"),         # xm4
-    ("pmosHV", 24, 2, 2, "tp", "vbp", "vdda"),       # xmtp, P half tail
-    ("pmosHV", 6, 0.6, 1, "tsp", "upb", "tp"),       # xmsp
+    ("pmosHV", 24, 2, 2, "tsp", "gtp", "vdda"),      # xmtp, P half tail
     ("pmosHV", 12, 4, 1, "vss", "vint", "tsp"),      # xm1p
     ("pmosHV", 0.75, 4, 1, "d2p", "vb2", "tsp"),     # xm2p
     ("pmosHV", 80, 0.6, 8, "drv", "g6p", "vdda"),    # xm6p
@@ -337,10 +361,11 @@ XFER_NMOS = [
     ("nmosHV", 4, 2, 1, "dsn", "vbn", "vss"),        # xmdn1, enable delay starve
     ("nmosHV", 1, 0.6, 1, "dly", "drv_up", "dsn"),   # xmdn2
     ("nmosHV", 0.5, 2, 1, "up", "dly", "vss"),       # xmi1n
-    ("nmosHV", 2, 0.6, 1, "upb", "up", "vss"),       # xmi2n
     ("nmosHV", 1, 0.6, 1, "g6", "up", "vss"),        # xmoffn
-    ("nmosHV", 8, 2, 2, "tn", "vbn", "vss"),         # xmtn, N half tail
-    ("nmosHV", 2, 0.6, 1, "tsn", "upb", "tn"),       # xmsn
+    ("nmosHV", 1, 0.6, 1, "pgn", "up", "vss"),       # xmgn
+    ("nmosHV", 4, 2, 1, "tbn", "tbn", "vss"),        # xmdtn, N tail bias
+    ("nmosHV", 4, 2, 1, "tbp", "vbn", "vss"),        # xmbtp
+    ("nmosHV", 8, 2, 2, "tsn", "gtn", "vss"),        # xmtn, N half tail
     ("nmosHV", 4, 4, 1, "vdda", "vint", "tsn"),      # xm1
     ("nmosHV", 0.5, 4, 1, "d2", "vb1", "tsn"),       # xm2
     ("nmosHV", 4, 2, 1, "d2p", "d2p", "vss"),        # xm3p
@@ -349,55 +374,94 @@ XFER_NMOS = [
     ("nmosHV", 8, 2, 1, "g6", "g6", "s5"),           # xm5
 ]
 
-x = xfer_left + 3.0
+# The field's terminals come down to the channel through a bay of Metal4 columns at the left
+# end of the PMOS row. M5p stands next to it, its source straight up to R5p.
+FIELD_NETS = ["s5", "vss", "tbn", "gtn", "pgn", "tbp", "gtp", "pgp"]
+BAY_PITCH = 0.7
+bay = {net: xfer_left + 3.0 + index * BAY_PITCH for index, net in enumerate(FIELD_NETS)}
+m5p = Mos("pmosHV", 24, 2, 1, "g6p", "g6p", "s5p")
+x, loose = xfer_pmos.place(m5p, max(bay.values()) + 1.2, loose=("s5p",))
+x += GAP
 for kind, w, l, ng, d, g, s in XFER_PMOS:
     x = xfer_pmos.place(Mos(kind, w, l, ng, d, g, s), x)[0] + GAP
+pmos_end = x
 x = xfer_left + 3.0
 for kind, w, l, ng, d, g, s in XFER_NMOS:
     x = nmos_row.place(Mos(kind, w, l, ng, d, g, s), x)[0] + GAP
+nmos_end = x
 
-# M5p at the right end, its source straight up to R5p. Its place sets where the rppd's far ends
-# land: R5p's on the legs' tap strip (vdda) and R5's column in the free gap after the DOFF leg.
-R5_LENGTH = 192
-m5p = Mos("pmosHV", 24, 2, 1, "g6p", "g6p", "s5p")
-m5p_source = 202.0
-m5p_x = m5p_source - 0.17
-if m5p_x < x:
-    raise RuntimeError("the transfer stage's PMOS row runs into M5p")
-end, loose = xfer_pmos.place(m5p, m5p_x, loose=("s5p",))
-xfer_right = max(end, x) + 1.0
 
+# resistor field: straight strips of one length a resistor, in series by Metal1 at alternate
+# ends; every resistor has an even number of strips, so all of a chain's nets end on the left
+
+STRIP_PITCH = 1.4
+CHAIN_GAP = 1.0
 rail_y = xfer_pmos.rail
-r5p_y, r5_y = rail_y + 2.5, rail_y + 5.0
+field_left = loose["s"].x + 1.0
 
 
-def long_resistor(y, right, bottom, top):
-    """A straight rppd along x, ends at x = right - R5_LENGTH - 0.56 (bottom) and right (top), both at y."""
-    device = Resistor(0.5, R5_LENGTH, top, bottom)
-    x0 = right - (R5_LENGTH + 0.28)
-    pcell("rppd", pya.DTrans(pya.DTrans.R270, x0, y + 0.25), **device.params)
-    return pya.DPoint(x0 - 0.28, y), pya.DPoint(right, y)
+def strip(model, length, y):
+    """One horizontal strip from field_left; returns its left and right contacts."""
+    pcell(model, pya.DTrans(pya.DTrans.R270, field_left, y + 0.25), w="0.5u", l=f"{length:g}u", b=0)
+    return pya.DPoint(field_left - 0.28, y), pya.DPoint(field_left + length + 0.28, y)
 
 
-r5p_left, r5p_right = long_resistor(r5p_y, m5p_source, "vdda", "s5p")
-cut("Via1", loose["s"].x, loose["s"].y)
-rect("Metal2", loose["s"].x - STUB / 2, loose["s"].y - 0.15, loose["s"].x + STUB / 2, r5p_right.y + 0.15)
-cut("Via1", r5p_right.x, r5p_right.y)
-cut("Via1", r5p_left.x, r5p_left.y)
-rect("Metal2", r5p_left.x - STUB / 2, leg_pmos.rail - 0.15, r5p_left.x + STUB / 2, r5p_left.y + 0.15)
-cut("Via1", r5p_left.x, leg_pmos.rail)
+def join(one, other):
+    rect("Metal1", one.x - 0.15, min(one.y, other.y) - 0.23, one.x + 0.15, max(one.y, other.y) + 0.23)
 
-r5_left, r5_right = long_resistor(r5_y, m5p_source + 6.0, "vss", "s5")
-for point, net in ((r5_left, "vss"), (r5_right, "s5")):
-    track = channel.land(net, point.x)
-    cut("Via1", point.x, point.y)
-    square("Metal2", point.x, point.y, PAD)
-    cut("Via2", point.x, point.y)
-    square("Metal3", point.x, point.y, PAD)
-    cut("Via3", point.x, point.y)
-    rect("Metal4", point.x - STUB / 2, track - 0.15, point.x + STUB / 2, point.y + 0.15)
-    cut("Via3", point.x, track)
 
+def chain(model, parts, y):
+    """Resistors (length, strips, first net, second net) in series; returns the nets' contacts and
+    the next free y."""
+    ends, previous = [], None
+    for length, count, first, second in parts:
+        piece = length / count
+        for index in range(count):
+            left, right = strip(model, piece, y)
+            if index == 0 and previous is None:
+                ends.append((first, left))
+            elif index % 2:
+                join(previous[1], right)
+            else:
+                join(previous[0], left)
+            previous = left, right
+            y += STRIP_PITCH
+        ends.append((second, previous[0]))
+    return ends, y - STRIP_PITCH + CHAIN_GAP + STRIP_PITCH
+
+
+y = rail_y + 2.5
+r5p_ends, y = chain("rppd", [(384, 4, "vdda", "s5p")], y)                          # xr5p
+r5_ends, y = chain("rppd", [(288, 4, "s5", "vss")], y)                             # xr5
+n_ends, y = chain("rhigh", [(180, 2, "tbn", "gtn"), (400, 4, "gtn", "pgn")], y)    # xrssn, xr2n
+p_ends, y = chain("rhigh", [(180, 2, "tbp", "gtp"), (400, 4, "gtp", "pgp")], y)    # xrssp, xr2p
+field_right = field_left + 100.0 + 0.61
+
+# R5p: its vdda end down onto the rail, its s5p end across to M5p's source
+(_, vdda_end), (_, s5p_end) = r5p_ends
+cut("Via1", vdda_end.x, vdda_end.y)
+rect("Metal2", vdda_end.x - STUB / 2, rail_y - 0.15, vdda_end.x + STUB / 2, vdda_end.y + 0.15)
+cut("Via1", vdda_end.x, rail_y)
+source = loose["s"]
+cut("Via1", source.x, source.y)
+cut("Via1", s5p_end.x, s5p_end.y)
+rect("Metal2", source.x - STUB / 2, source.y - 0.15, source.x + STUB / 2, s5p_end.y + 0.15)
+rect("Metal2", source.x - STUB / 2, s5p_end.y - STUB / 2, s5p_end.x + 0.15, s5p_end.y + STUB / 2)
+
+# the other ends along Metal2 to the bay, then down its columns to their tracks
+for net, end in r5_ends + n_ends + p_ends:
+    x = bay[net]
+    track = channel.land(net, x)
+    cut("Via1", end.x, end.y)
+    rect("Metal2", x - 0.15, end.y - STUB / 2, end.x + 0.15, end.y + STUB / 2)
+    square("Metal2", x, end.y, PAD)
+    cut("Via2", x, end.y)
+    square("Metal3", x, end.y, PAD)
+    cut("Via3", x, end.y)
+    column(net, x, track - 0.15, end.y + 0.15)
+    cut("Via3", x, track)
+
+xfer_right = max(pmos_end, nmos_end, field_right) + 1.0
 xfer_pmos.taps(xfer_left, xfer_right)
 pcell("ntap1", pya.DTrans(xfer_left, near_tap - 0.5), w=f"{xfer_right - xfer_left:g}u", l="1u")
 rect("NWell", xfer_left - 0.62, pmos_edge - 0.62, xfer_right + 0.62, xfer_pmos.edge)
@@ -406,29 +470,49 @@ xfer_pmos.tie(xfer_left + 0.6)
 nmos_row.taps(legs_left - 3.5, xfer_right)
 
 
-def mim(top, column, side):
-    """A square cap_cmim below the NMOS tap strip: its top plate by TopMetal1 and a Metal4 column at
-    x = column to the track of net top, its bottom plate (vss) by a Metal5 tab onto the strip."""
-    x, y = column - side / 2, nmos_row.rail - side - 4.0
-    pcell("cmim", pya.DTrans(x, y), w=f"{side:g}u", l=f"{side:g}u")
-    rect("TopMetal1", column - 0.82, y + side - 2.0, column + 0.82, y + side + 2.8)
-    square("TopVia1", column, y + side + 2.0, 0.42)
-    square("Metal5", column, y + side + 2.0, 0.62)
-    cut("Via4", column, y + side + 2.0)
-    track = channel.land(top, column)
-    rect("Metal4", column - STUB / 2, y + side + 1.8, column + STUB / 2, track + 0.15)
-    cut("Via3", column, track)
-
-    tab = x + 2.0
-    rect("Metal5", tab - 0.5, y + side, tab + 0.5, nmos_row.rail + 0.3)
-    for name in ("Via1", "Via2", "Via3", "Via4"):
-        cut(name, tab, nmos_row.rail)
-    for name in ("Metal2", "Metal3", "Metal4"):
-        square(name, tab, nmos_row.rail, PAD)
+def stack(x, y, top):
+    """Vias from Metal1 up to the metal named top, with landing pads between."""
+    for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
+        cut(via, x, y)
+        if metal == top:
+            return
+        square(metal, x, y, PAD)
 
 
-# delay capacitor Cd, its column left of the stage's first devices
-mim("dly", xfer_left + 1.0, 20.0)
+def mim(top, bottom, left, side, tab=2.0):
+    """A square cap_cmim below the NMOS tap strip, its left side at x = left. The top plate goes by
+    TopMetal1 and a Metal4 column to the track of net top. A vss bottom plate goes by a Metal5 tab
+    onto the strip, a vdda one by a Metal5 column up to the tap strip along the channel; either
+    rises at tab from the left side."""
+    y = nmos_row.rail - side - 4.0
+    pcell("cmim", pya.DTrans(left, y), w=f"{side:g}u", l=f"{side:g}u")
+
+    tab += left
+    if bottom == "vss":
+        rect("Metal5", tab - 0.5, y + side, tab + 0.5, nmos_row.rail + 0.3)
+        stack(tab, nmos_row.rail, "Metal5")
+        columns.append(("vss", pya.DBox(tab - PAD / 2, nmos_row.rail - PAD / 2, tab + PAD / 2, nmos_row.rail + PAD / 2)))
+    else:
+        rect("Metal5", tab - 0.5, y + side, tab + 0.5, near_tap + 0.5)
+        stack(tab, near_tap, "Metal5")
+        columns.append((bottom, pya.DBox(tab - PAD / 2, near_tap - PAD / 2, tab + PAD / 2, near_tap + PAD / 2)))
+
+    contact_y = y + side + 2.0
+    track = channel.land(top, left + side / 2)
+    x = free_column(left + side / 2, contact_y - 0.2, track + 0.15)
+    channel.reach[top][-1] = x
+    rect("TopMetal1", x - 0.82, y + side - 2.0, x + 0.82, y + side + 2.8)
+    square("TopVia1", x, contact_y, 0.42)
+    square("Metal5", x, contact_y, 0.62)
+    cut("Via4", x, contact_y)
+    column(top, x, contact_y - 0.2, track + 0.15)
+    cut("Via3", x, track)
+
+
+# Cssp first, so that its vdda column rises left of the PMOS row's bay
+mim("gtp", "vdda", xfer_left - 4.0, 25.8, tab=5.8)      # xcssp
+mim("gtn", "vss", xfer_left + 24.8, 25.8)      # xcssn
+mim("dly", "vss", xfer_left + 53.6, 22.0)      # xcd
 
 channel.draw()
 sns_channel.draw()
