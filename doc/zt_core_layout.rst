@@ -3,15 +3,16 @@ Drawn core
 
 zt_core (the four clamps, the selector and the transfer stage) is drawn by ``layout/zt_core.py``,
 one KLayout script that places the kit's PCells from the SG13_dev library (nmosHV, pmosHV,
-rppd, cmim, ptap1, ntap1) and wires them on tracks that the script assigns by hand. ``make
-layout`` runs it and writes ``build/gds/zt_core.gds``, which is never committed. The core is
+rppd, rhigh, cmim, ptap1, ntap1) and wires them on tracks that the script assigns by hand.
+``make layout`` runs it and writes ``build/gds/zt_core.gds``, which is never committed. The core is
 signed off on its own by ``signoff/zt_core.toml`` (kind analog): the kit's DRC deck, LVS by
 Magic and netgen against the schematics, and the extracted pin-capacitance rows.
 
 .. image:: zt_core.png
 
-The picture was drawn by ``make layout-png`` from the GDS that the script writes (the drawn
-layout, not an extraction). The block is 212.5 um by 105.5 um (22,427 um2).
+The picture was drawn by ``make layout-png`` (``layout/zt_core_png.py``, which marks the PNG
+as generated) from the GDS that the script writes at this revision (the drawn layout, not an
+extraction). The block is 196.6 um by 134.5 um (26,443 um2).
 
 Floorplan
 ---------
@@ -29,8 +30,17 @@ legs and then the transfer stage.
   are its mirror images in position and no leg couples to SNS or S at all.
 - The transfer stage shares the legs' NMOS tap strip. Its PMOS row is deeper (for the 24 um
   fingers of M5p and the tail) and has a second tap strip along the channel, to keep every
-  PMOS within 20 um of a tap. The two 192 um rppd (R5, R5p) run straight along the top, and
-  the delay capacitor Cd sits below the NMOS row.
+  PMOS within 20 um of a tap. M5p stands at the left end of the row, next to a bay of eight
+  Metal4 columns that bring the resistors' nets down to the channel.
+- The six resistors lie in one field above the PMOS row: R5p, R5, and the soft start's Rss and
+  R2 of each half. Each resistor is cut into an even number of straight strips of equal length
+  (R5p 4 x 96 um, R5 4 x 72 um, Rss 2 x 90 um, R2 4 x 100 um), joined in series by Metal1 at
+  alternate ends, so every resistor's two ends sit on the field's left side. R5p's VDDA end
+  drops straight onto the tap strip and its other end goes across to M5p's source.
+- The three MIM capacitors sit below the NMOS row: Cssp, Cssn and then Cd. The bottom plates of
+  Cssn and Cd reach the NMOS tap strip by a Metal5 tab. Cssp's bottom plate is on VDDA, so its
+  tab is a Metal5 column that crosses the NMOS row and the channel to the tap strip along the
+  channel.
 
 Wiring
 ------
@@ -44,8 +54,14 @@ nets share numbered tracks where they do not overlap (the script checks this). P
 labelled on their Metal3 tracks.
 
 A new transfer-stage device is one more line in ``XFER_PMOS`` or ``XFER_NMOS``, a new net one
-more name in ``XFER_NETS``, and a new capacitor one more ``mim()`` call. The script stops with
-an error if two tracks overlap or if the PMOS row runs into M5p.
+more name in ``XFER_NETS``, a new resistor one more chain in the field, and a new capacitor one
+more ``mim()`` call. The script stops with an error if two tracks overlap or if Metal4 columns
+of two nets meet. A capacitor's top-plate column takes the first free place to the right of the
+capacitor's centre.
+
+LVS merges the strips of a resistor in series and compares the sum with the schematic's length.
+Each extra strip adds a pair of contact heads, which by the PCells' own figures raises R5 by
+0.28 %, R5p by 0.21 % and the rhigh resistors by less than 0.1 %.
 
 For LVS and extraction, ``zaptrace.unloaded`` writes copies of the four schematics without their
 estimated wire loads into ``build/schematic``, since a drawn block has real wiring instead.
@@ -64,7 +80,8 @@ same way first, and the bench prints no figure unless it reads back within 1 %.
 
 The table holds the figures of ``signoff run signoff/zt_core.toml`` (extracted layout; tt:
 3.3 V, 27 C; slow: ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap
-bcs). That run ended SIGNOFF PASS in 18 s.
+bcs), with the planted layout fault of the configuration included. That run ended SIGNOFF
+PASS in 17 s.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +97,7 @@ bcs). That run ended SIGNOFF PASS in 18 s.
      - 0
      -
      -
-   * - LVS, Magic and netgen (73 devices, 38 nets after merging)
+   * - LVS, Magic and netgen (64 devices and 17 ports after merging)
      - match
      - match
      -
@@ -102,11 +119,21 @@ bcs). That run ended SIGNOFF PASS in 18 s.
      - 5.000 fF
 
 Each C(pin-SNS) itself is 0, because the extracted netlist holds no capacitor between a drive
-net and SNS or S. To see that the bench finds a coupling where one is drawn, we added (outside
-the committed script) a Metal2 wire on DREF across the sense clamp's tracks: Magic then gave
-0.108 fF to S and 0.020 fF to SNS, and the bench read 0.139 fF for C(DREF-SNS) at tt.
+net and SNS or S. To see that the bench finds a coupling where one is drawn, we added a Metal2
+wire on DREF across the sense clamp's tracks, outside the committed script and on the earlier
+drawing of this core (before the soft start). Magic then gave 0.108 fF to S and 0.020 fF to
+SNS, and the bench read 0.139 fF for C(DREF-SNS) at tt. That test was not repeated on the
+present drawing.
 
-In the same extraction, the legs' couplings to DRV agree within 2.2 aF. Their inner nodes
-(DOFF_I and so on) differ by up to 0.31 fF in their capacitance to VSS and VDDA, because the
-supply connections of the sense clamp, R5 and Cd each pass near one leg only. This capacitance
-loads DRV or a grounded pin, not S.
+In the extraction of the run above, the legs' couplings to DRV agree within 2 aF. Their inner
+nodes (DOFF_I and so on) differ by up to 0.29 fF in their capacitance to VSS and 0.21 fF to
+VDDA. DREF_I differs most, likely because the sense clamp's VDDA link runs beside the DREF leg
+only. This capacitance loads DRV or a grounded pin, not S.
+
+Planted fault
+-------------
+
+The configuration plants one layout fault in a copy of the project: a patch that drops the
+Via1 at the foot of R5p's Metal2 strap to the PMOS tap strip, after which the GDS is remade.
+LVS must fail on it. In the run above it did, with one net more in the layout than in the
+schematic (R5p's VDDA end left open).
