@@ -398,10 +398,13 @@ STRIP_PITCH = 1.4
 CHAIN_GAP = 1.0
 rail_y = xfer_pmos.rail
 field_left = loose["s"].x + 1.0
+field_right = field_left
 
 
 def strip(model, length, y):
     """One horizontal strip from field_left; returns its left and right contacts."""
+    global field_right
+    field_right = max(field_right, field_left + length + 0.61)
     pcell(model, pya.DTrans(pya.DTrans.R270, field_left, y + 0.25), w="0.5u", l=f"{length:g}u", b=0)
     return pya.DPoint(field_left - 0.28, y), pya.DPoint(field_left + length + 0.28, y)
 
@@ -427,7 +430,7 @@ def chain(model, parts, y):
             previous = left, right
             y += STRIP_PITCH
         ends.append((second, previous[0]))
-    return ends, y - STRIP_PITCH + CHAIN_GAP + STRIP_PITCH
+    return ends, y + CHAIN_GAP
 
 
 y = rail_y + 2.5
@@ -435,7 +438,6 @@ r5p_ends, y = chain("rppd", [(384, 4, "vdda", "s5p")], y)                       
 r5_ends, y = chain("rppd", [(288, 4, "s5", "vss")], y)                             # xr5
 n_ends, y = chain("rhigh", [(180, 2, "tbn", "gtn"), (400, 4, "gtn", "pgn")], y)    # xrssn, xr2n
 p_ends, y = chain("rhigh", [(180, 2, "tbp", "gtp"), (400, 4, "gtp", "pgp")], y)    # xrssp, xr2p
-field_right = field_left + 100.0 + 0.61
 
 # R5p: its vdda end down onto the rail, its s5p end across to M5p's source
 (_, vdda_end), (_, s5p_end) = r5p_ends
