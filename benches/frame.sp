@@ -1,14 +1,16 @@
-* frame: start-up from a supply ramp, three frames at Cx 10 pF, Cref 15 pF, Coff 0
+* frame: start-up from a supply ramp, two whole frames after the release at Cx 10 pF, Cref 15 pF, Coff 0
 .include converter.inc
 .param cx=10p cref=15p coff=0 cp1=0
-.tran 20n 1.2m 0 1u
+.param tstop={trst + 1.5*3*kframe*(cframe + cx)}
+.tran 20n {tstop} 0 1u
 
 .control
-save v(out) v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid)
+save v(out) v(rst_n) v(mark3) v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid) v(xdut.s) v(drv_up) v(sel_off)
+stop when v(mark3) > 0.99
 run
 * full precision, so that the short steps near a switching event keep distinct times
 set numdgt=15
-wrdata out.txt v(out)
-wrdata halves.txt v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid)
+wrdata out.txt v(out) v(rst_n)
+wrdata halves.txt v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid) v(xdut.s) v(drv_up) v(sel_off) v(rst_n)
 .endc
 .end
