@@ -26,10 +26,6 @@ def figures(*arguments):
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-def us_list(bounds):
-    return ",".join(f"{bound * 1e6:.6f}u" for bound in bounds)
-
-
 def test_frames():
     out = figures("frames", CASES / "frames_basic.dat", "--cx", "5p", "--cref", "15p")
     assert out == pytest.approx({"frames": 4, "m": cases.M, "toff_us": 12, "tref_us": 42,
@@ -58,12 +54,12 @@ def test_frames_with_offset_capacitance():
     assert out["frames"] == 4
 
 
-def test_frames_after():
-    out = figures("frames", CASES / "frames_basic.dat", "--cx", "5p", "--cref", "15p",
-                  "--after", "100u")
-
-    # frames start at 66, 142, 218 and 294 us
-    assert out["frames"] == 3
+def test_frames_start_at_release():
+    # Without the release the start-up edges would form a marker of their own.
+    out = figures("frames", CASES / "frames_release.dat", "--cx", "5p", "--cref", "15p")
+    assert out["frames"] == 2
+    assert out["bad_frames"] == 0
+    assert out["m"] == pytest.approx(cases.M, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", sorted(cases.SWAPS))
@@ -100,12 +96,25 @@ def test_ratio_sign():
     assert low["err_pct"] == pytest.approx(100 * (5 / 4.95 - 1), rel=1e-6)
 
 
-def test_ratio_no_frame():
-    result = run("ratio", CASES / "frames_basic.dat", "--cx", "5p", "--cref", "15p",
-                 "--after", "1")
+@pytest.mark.parametrize("name,ms", [("ratio_rising.dat", cases.RATIO_RISING),
+                                     ("ratio_falling.dat", cases.RATIO_FALLING)])
+def test_ratio_change_between_frames(name, ms):
+    out = figures("ratio", CASES / name, "--cx", "5p", "--cref", "15p")
+    assert out["m"] == pytest.approx(ms[-1], rel=1e-6)
+    assert out["dm_ppm"] == pytest.approx(cases.change_ppm(*ms), abs=0.1)
+
+
+def test_ratio_run_too_short():
+    result = run("ratio", CASES / "ratio_short.dat", "--cx", "5p", "--cref", "15p")
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "no complete frame" in result.stderr
+    assert "two are needed" in result.stderr
+
+
+def test_ratio_broken_frame_fails():
+    result = run("ratio", CASES / "frames_swap_inner.dat", "--cx", "5p", "--cref", "15p")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "bad frame" in result.stderr
 
 
 @pytest.mark.parametrize("name,ms,keys", [
@@ -113,46 +122,64 @@ def test_ratio_no_frame():
     ("lambda4.dat", cases.LAMBDA4, ["m0", "m1", "m2", "m12"]),
 ])
 def test_lambda(name, ms, keys):
-    bounds = cases.segmented(ms)[1]
-    out = figures("lambda", CASES / name, "--bounds", us_list(bounds))
-    assert list(out) == keys + ["lambda_ppm"]
+    out = figures("lambda", CASES / name)
+    assert list(out) == keys + ["lambda_ppm", "dm_ppm"]
     assert [out[key] for key in keys] == pytest.approx(ms, abs=1e-8)
     assert out["lambda_ppm"] == pytest.approx(cases.lambda_expected(ms), abs=0.01)
+    assert out["dm_ppm"] == pytest.approx(cases.DRIFT * 1e6, abs=0.1)
 
 
-def test_lambda_bad_bounds():
-    result = run("lambda", CASES / "lambda3.dat", "--bounds", "100u")
+@pytest.mark.parametrize("name,message", [
+    ("lambda_mid_frame.dat", "opens no whole frame"),
+    ("lambda_short.dat", "two are needed"),
+    ("lambda_broken.dat", "bad frame"),
+    ("cable.dat", "4 needed"),
+])
+def test_lambda_fails(name, message):
+    result = run("lambda", CASES / name)
     assert result.returncode != 0 and result.stdout == ""
-    result = run("lambda", CASES / "lambda3.dat", "--bounds", "1m,2m")
-    assert result.returncode != 0 and "segment" in result.stderr
+    assert message in result.stderr
 
 
 def test_cable():
-    bounds = cases.segmented(cases.CABLE)[1]
-    out = figures("cable", CASES / "cable.dat", "--bounds", us_list(bounds))
+    out = figures("cable", CASES / "cable.dat")
     assert out["m_a"] == pytest.approx(cases.CABLE[0])
     assert out["m_b"] == pytest.approx(cases.CABLE[1])
-    assert out["shift_pct"] == pytest.approx(0.08, abs=1e-6)
+    assert out["shift_pct"] == pytest.approx(0.08, abs=1e-5)
+    assert out["dm_ppm"] == pytest.approx(cases.DRIFT * 1e6, abs=0.1)
+
+
+def test_cable_takes_one_switch():
+    result = run("cable", CASES / "lambda3.dat")
+    assert result.returncode != 0 and "takes one" in result.stderr
 
 
 def test_halves():
     out = figures("halves", CASES / "halves_worst_late.dat")
     assert out == pytest.approx({"vint_max": cases.VMID + 0.9, "vint_min": cases.VMID - 0.8,
-                                 "halves": 6, "shortest_half_us": 4.5, "edges_max": 3,
-                                 "edges_min": 1})
+                                 "s_excursion_mv": 270, "halves": 56, "shortest_half_us": 4.7,
+                                 "edges_max": 3, "edges_min": 1, "co_spread_high_ns": 20,
+                                 "co_spread_low_ns": 45, "co_spread_ns": 45})
 
 
-def test_halves_after_and_supply():
-    out = figures("halves", CASES / "halves_worst_early.dat", "--after", "14u", "--vdda", "3.3")
-    assert out["edges_max"] == 1
-    assert out["halves"] == 4
+def test_halves_from_release_and_supply():
+    out = figures("halves", CASES / "halves_worst_early.dat", "--vdda", "3.3", "--vddd", "1.2")
+    assert out["halves"] == 53
+    assert out["vint_max"] == pytest.approx(cases.VMID + 0.9)
+    assert out["co_spread_ns"] == pytest.approx(30)
+
+
+def test_halves_odd_frame_fails():
+    result = run("halves", CASES / "halves_odd_frame.dat")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "three channels" in result.stderr
 
 
 def test_help_names_columns():
     for command in ("frames", "ratio", "lambda", "cable"):
         text = run(command, "--help").stdout
-        assert "OUT must be the first vector" in text
-    assert "cmp, vint and vmid" in run("halves", "--help").stdout
+        assert "OUT must be the first vector and RST_N the" in text
+    assert "cmp, vint, vmid, s, drv_up" in run("halves", "--help").stdout
 
 
 def test_usage_error():

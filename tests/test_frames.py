@@ -79,7 +79,31 @@ def test_basic_frames():
 def test_second_vector_is_not_out():
     time, values = read_wrdata(CASES / "frames_basic.dat", vectors=2)
     wrong = periods.decode_frames(periods.rising_edges(time, values[1], cases.VDDD))
-    assert all(frame.m != pytest.approx(cases.M, rel=1e-3) for frame in wrong.frames)
+    assert wrong.frames == []
+
+
+# release
+
+def test_release_time():
+    time, values = read_wrdata(CASES / "frames_release.dat", vectors=2)
+    expected = (2.0 + 2.5 * cases.HALF + cases.RISE / 2) * US
+    assert periods.release_time(time, values[1], cases.VDDD) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels,count", [([0, 0, 0, 0, 0], 0), ([0, 1.2, 0, 1.2, 1.2], 2)])
+def test_release_must_rise_once(levels, count):
+    time = np.arange(5.0) * US
+    with pytest.raises(WaveformError, match=f"rises {count} times"):
+        periods.release_time(time, np.array(levels), 1.2)
+
+
+def test_edges_before_release_ignored():
+    time, values = read_wrdata(CASES / "frames_release.dat", vectors=2)
+    edges = periods.rising_edges(time, values[0], cases.VDDD)
+    assert len(periods.decode_frames(edges).frames) != 2
+    release = periods.release_time(time, values[1], cases.VDDD)
+    decoded = periods.decode_frames(edges[edges >= release])
+    assert len(decoded.frames) == 2 and decoded.bad == []
 
 
 def test_marker_found_with_cx_zero():
@@ -187,32 +211,70 @@ def test_lambda_formula():
         periods.lambda_ppm([0.0, 1.0])
 
 
+def switches(name, count):
+    time, values = read_wrdata(CASES / name, vectors=2 + count)
+    return [periods.single_rise(time, value, 1.0, "switch") for value in values[2:]]
+
+
 @pytest.mark.parametrize("name,ms", [("lambda3.dat", cases.LAMBDA3), ("lambda4.dat", cases.LAMBDA4)])
 def test_lambda_segments(name, ms):
-    bounds = cases.segmented(ms)[1]
-    frames = periods.segment_frames(decode(name), bounds)
-    assert [frame.m for frame in frames] == pytest.approx(ms, abs=1e-9)
-    assert periods.lambda_ppm([frame.m for frame in frames]) == pytest.approx(
+    segments = periods.segment_frames(decode(name), switches(name, len(ms) - 1))
+    assert [len(segment) for segment in segments] == [1] * (len(ms) - 1) + [2]
+    assert [segment[-1].m for segment in segments] == pytest.approx(ms, abs=1e-9)
+    assert periods.lambda_ppm([segment[-1].m for segment in segments]) == pytest.approx(
         cases.lambda_expected(ms), abs=0.01)
+
+
+def test_switch_opens_frame_it_ramps_in():
+    decoded = decode("lambda3.dat")
+    bounds = switches("lambda3.dat", 2)
+    for bound, frame in zip(bounds, decoded.frames[1:3]):
+        assert periods.opening_frame(decoded.frames, bound) is frame
+        assert frame.start < bound < frame.start + 1e-6
 
 
 def test_segment_takes_last_frame():
     # M settles within each segment; the last frame must be taken, not the first or the worst
-    intervals = (cases.HEAD + cases.frames(1, cases.tx_for(0.10)) + cases.frames(1, cases.tx_for(0.02))
+    intervals = (cases.cut(0.1) + cases.frames(1, cases.tx_for(0.10)) + cases.frames(1, cases.tx_for(0.02))
                  + cases.frames(1, cases.tx_for(0.001)) + cases.frames(1, cases.tx_for(0.40))
                  + cases.frames(1, cases.tx_for(0.30)) + cases.frames(1, cases.tx_for(0.25))
-                 + cases.TAIL)
+                 + [cases.HALF])
     edges = 2e-6 + np.concatenate(([0.0], np.cumsum(intervals))) * US
     decoded = periods.decode_frames(edges)
-    bound = (decoded.frames[3].start + decoded.frames[3].end) / 2
+    assert len(decoded.frames) == 6
+    bound = decoded.frames[3].start + 1e-6
     first, second = periods.segment_frames(decoded, [bound])
-    assert first.m == pytest.approx(0.001)
-    assert second.m == pytest.approx(0.25)
+    assert first[-1].m == pytest.approx(0.001)
+    assert second[-1].m == pytest.approx(0.25)
+    assert periods.ppm_change(second) == pytest.approx(1e6 * (0.25 - 0.30) / 0.25)
+
+
+def test_switch_outside_first_interval_fails():
+    decoded = decode("cable.dat")
+    frame = decoded.frames[1]
+    for bound in (frame.start - 1e-9, frame.start + frame.toff / 2, 1.0):
+        with pytest.raises(WaveformError, match="opens no whole frame"):
+            periods.segment_frames(decoded, [bound])
 
 
 def test_empty_segment_fails():
     decoded = decode("cable.dat")
     with pytest.raises(WaveformError, match="segment 1"):
-        periods.segment_frames(decoded, [1e-6])
-    with pytest.raises(WaveformError, match="segment 2"):
-        periods.segment_frames(decoded, [1.0])
+        periods.segment_frames(decoded, [decoded.frames[0].start + 1e-6])
+    with pytest.raises(WaveformError, match="must differ"):
+        periods.segment_frames(decoded, [decoded.frames[1].start] * 2)
+
+
+def test_change_of_m_in_either_order():
+    rising = periods.Frame(0.0, 1.0, 1.0, 3.0, 2.0), periods.Frame(1.0, 2.0, 1.0, 3.0, 2.002)
+    falling = periods.Frame(0.0, 1.0, 1.0, 3.0, 2.002), periods.Frame(1.0, 2.0, 1.0, 3.0, 2.0)
+    assert periods.ppm_change(rising) == pytest.approx(1e6 * 0.001 / 0.501)
+    assert periods.ppm_change(falling) == pytest.approx(-1e6 * 0.001 / 0.5)
+
+
+def test_change_of_m_needs_adjacent_frames():
+    apart = periods.Frame(0.0, 1.0, 1.0, 3.0, 2.0), periods.Frame(1.5, 2.5, 1.0, 3.0, 2.0)
+    with pytest.raises(WaveformError, match="not adjacent"):
+        periods.ppm_change(apart)
+    with pytest.raises(WaveformError, match="two are needed"):
+        periods.ppm_change(apart[:1])

@@ -12,13 +12,17 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
 
 OUT_COLUMNS = """\
 FILE is written by ngspice's wrdata: no header, and for every saved vector a
-pair of columns "time value". OUT must be the first vector (columns 1 and 2);
-further vectors are ignored. Times and capacitances take SPICE suffixes
-(10p, 150u)."""
+pair of columns "time value". OUT must be the first vector and RST_N the
+second; decoding starts at the one rising edge of RST_N. lambda and cable read
+their bench switch controls (0 to 1 V, each rising once) from the vectors after
+those. Capacitances take SPICE suffixes (10p)."""
 
 HALVES_COLUMNS = """\
-FILE is written by ngspice's wrdata with the vectors cmp, vint and vmid in this
-order (columns: time cmp time vint time vmid); further vectors are ignored."""
+FILE is written by ngspice's wrdata with the vectors cmp, vint, vmid, s, drv_up,
+sel_off and rst_n in this order; further vectors are ignored."""
+
+# bench switch controls swing from 0 to 1 V
+SWITCH_LEVEL = 1.0
 
 
 def spice_number(text):
@@ -29,10 +33,6 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def bound_list(text):
-    return [spice_number(part) for part in text.split(",")]
-
-
 def report(name, value):
     if isinstance(value, (int,)) and not isinstance(value, bool):
         print(f"{name} = {value}")
@@ -40,24 +40,30 @@ def report(name, value):
         print(f"{name} = {value:.9g}")
 
 
-def out_frames(args):
-    time, values = read_wrdata(args.file, vectors=1)
+def read_out(args, switches=0):
+    """Frames decoded from the release on, and the times of the bench switches."""
+    time, values = read_wrdata(args.file, vectors=2 + switches)
+    release = periods.release_time(time, values[1], args.vddd)
     edges = periods.rising_edges(time, values[0], args.vddd)
-    if args.after is not None:
-        edges = edges[edges >= args.after]
-    return periods.decode_frames(edges)
+    decoded = periods.decode_frames(edges[edges >= release])
+    bounds = [periods.single_rise(time, value, SWITCH_LEVEL, f"switch control {number}")
+              for number, value in enumerate(values[2:], start=1)] if switches else []
+    return decoded, bounds
 
 
-def last_frame(decoded, file):
-    frame = decoded.last()
-    if frame is None:
-        raise WaveformError(f"{file}: no complete frame "
-                            f"({decoded.bad_count} bad, see --help for the pattern)")
-    return frame
+def whole_run(decoded, file):
+    """Accuracy benches simulate only the frames that they use, so none may break."""
+    if decoded.bad:
+        span = decoded.bad[0]
+        raise WaveformError(f"{file}: bad frame {span.start * 1e6:.3f} us to "
+                            f"{span.end * 1e6:.3f} us: {span.reason}")
+    if not decoded.frames:
+        raise WaveformError(f"{file}: no complete frame after the release")
+    return decoded.frames
 
 
 def command_frames(args):
-    decoded = out_frames(args)
+    decoded, _ = read_out(args)
     expected = periods.expected_m(args.cx, args.cref, args.coff)
     good = [frame for frame in decoded.frames
             if periods.within(frame.m, expected, args.tol_pct)]
@@ -78,40 +84,56 @@ def command_frames(args):
 
 
 def command_ratio(args):
-    frame = last_frame(out_frames(args), args.file)
-    report("m", frame.m)
-    report("err_pct", 100 * abs(frame.m * args.cref / args.cx - 1))
+    decoded, _ = read_out(args)
+    frames = whole_run(decoded, args.file)
+    change = periods.ppm_change(frames)
+    report("m", frames[-1].m)
+    report("err_pct", 100 * abs(frames[-1].m * args.cref / args.cx - 1))
+    report("dm_ppm", change)
 
 
 def command_lambda(args):
-    if len(args.bounds) not in (2, 3):
-        raise WaveformError("--bounds takes two or three times")
-    frames = periods.segment_frames(out_frames(args), args.bounds)
-    names = ["m0", "m1", "m12"] if len(frames) == 3 else ["m0", "m1", "m2", "m12"]
-    for name, frame in zip(names, frames):
-        report(name, frame.m)
-    report("lambda_ppm", periods.lambda_ppm([frame.m for frame in frames]))
+    decoded, bounds = read_out(args, switches=2)
+    if len(bounds) not in (2, 3):
+        raise WaveformError(f"{len(bounds)} switch controls, lambda takes two or three")
+    whole_run(decoded, args.file)
+    segments = periods.segment_frames(decoded, bounds)
+    change = periods.ppm_change(segments[-1])
+    ms = [segment[-1].m for segment in segments]
+    names = ["m0", "m1", "m12"] if len(ms) == 3 else ["m0", "m1", "m2", "m12"]
+    for name, m in zip(names, ms):
+        report(name, m)
+    report("lambda_ppm", periods.lambda_ppm(ms))
+    report("dm_ppm", change)
 
 
 def command_cable(args):
-    if len(args.bounds) != 1:
-        raise WaveformError("--bounds takes one time")
-    first, second = periods.segment_frames(out_frames(args), args.bounds)
-    report("m_a", first.m)
-    report("m_b", second.m)
-    report("shift_pct", 100 * abs(second.m / first.m - 1))
+    decoded, bounds = read_out(args, switches=1)
+    if len(bounds) != 1:
+        raise WaveformError(f"{len(bounds)} switch controls, cable takes one")
+    whole_run(decoded, args.file)
+    first, second = periods.segment_frames(decoded, bounds)
+    change = periods.ppm_change(second)
+    report("m_a", first[-1].m)
+    report("m_b", second[-1].m)
+    report("shift_pct", 100 * abs(second[-1].m / first[-1].m - 1))
+    report("dm_ppm", change)
 
 
 def command_halves(args):
-    time, values = read_wrdata(args.file, vectors=3)
-    result = periods.analyse_halves(time, *values[:3], vdda=args.vdda, after=args.after,
+    time, values = read_wrdata(args.file, vectors=7)
+    result = periods.analyse_halves(time, *values[:7], vdda=args.vdda, vddd=args.vddd,
                                     hysteresis=args.hysteresis_mv * 1e-3)
     report("vint_max", result.vint_max)
     report("vint_min", result.vint_min)
+    report("s_excursion_mv", result.s_excursion * 1e3)
     report("halves", result.halves)
     report("shortest_half_us", result.shortest_half * 1e6)
     report("edges_max", result.edges_max)
     report("edges_min", result.edges_min)
+    report("co_spread_high_ns", result.co_spread_high * 1e9)
+    report("co_spread_low_ns", result.co_spread_low * 1e9)
+    report("co_spread_ns", max(result.co_spread_high, result.co_spread_low) * 1e9)
 
 
 def parser():
@@ -128,9 +150,7 @@ def parser():
             epilog=OUT_COLUMNS, formatter_class=argparse.RawDescriptionHelpFormatter)
         command.add_argument("file")
         command.add_argument("--vddd", type=spice_number, default=1.2,
-                             help="OUT logic level, threshold at half (default 1.2)")
-        command.add_argument("--after", type=spice_number,
-                             help="ignore OUT edges before this time")
+                             help="OUT and RST_N logic level, threshold at half (default 1.2)")
         return command
 
     frame_text = ("A frame is four rising-to-rising intervals of OUT: Toff/2, Toff/2, Tref, "
@@ -149,37 +169,46 @@ def parser():
     command.set_defaults(run=command_frames)
 
     command = out_command("ratio", "M and its error against Cx/Cref, last complete frame",
-                          frame_text + "\nPrints m and err_pct = 100 |M Cref/Cx - 1|.")
+                          frame_text + "\nEvery frame after the release must decode. Prints m "
+                          "and err_pct = 100 |M Cref/Cx - 1|\nof the last frame, and dm_ppm "
+                          "= 1e6 (M_last - M_before)/M_last of the last two.")
     command.add_argument("--cx", type=spice_number, required=True)
     command.add_argument("--cref", type=spice_number, required=True)
     command.set_defaults(run=command_ratio)
 
     command = out_command(
         "lambda", "nonlinearity from segments at Cx = 0, c1, (c2,) c1 + c2",
-        frame_text + "\nSegment i ends at bound i and the last at the end of the file; "
-        "the last\ncomplete frame of each is used. Two bounds: m0, m1, m12 and lambda_ppm = "
-        "1e6 (M12 + M0 - 2 M1)/M12.\nThree bounds: m0, m1, m2, m12 and lambda_ppm = "
-        "1e6 (M12 + M0 - M1 - M2)/M12.")
-    command.add_argument("--bounds", type=bound_list, required=True, help="T1,T2[,T3]")
+        frame_text + "\nEach switch control must rise in the first interval of a frame, "
+        "which opens the\nnext segment; the last frame of each segment is used. Two "
+        "switches: m0, m1, m12 and\nlambda_ppm = 1e6 (M12 + M0 - 2 M1)/M12. Three switches: "
+        "m0, m1, m2, m12 and\nlambda_ppm = 1e6 (M12 + M0 - M1 - M2)/M12. dm_ppm is the change "
+        "of M over the last\nsegment's last two frames, as in ratio.")
     command.set_defaults(run=command_lambda)
 
     command = out_command(
         "cable", "shift of M between two segments (without and with cable)",
-        frame_text + "\nPrints m_a, m_b (last complete frame before and after the bound) "
-        "and\nshift_pct = 100 |M_b/M_a - 1|.")
-    command.add_argument("--bounds", type=bound_list, required=True, help="T1")
+        frame_text + "\nThe switch control opens the second segment as in lambda. Prints "
+        "m_a, m_b (last\nframe of each segment), shift_pct = 100 |M_b/M_a - 1| and dm_ppm "
+        "as in ratio.")
     command.set_defaults(run=command_cable)
 
     command = commands.add_parser(
-        "halves", help="Vint extremes and Vint crossings of Vmid per comparator half",
-        description="A half runs from one CMP edge (either direction, threshold VDDA/2) to "
-        "the next.\nedges_max and edges_min are the largest and smallest counts of Vint "
-        "crossing Vmid\ninside one half, the crossing that ends it included; one is healthy.",
+        "halves", help="Vint and S extremes, Vint crossings per half, spread of Co-only halves",
+        description="Everything is taken from the rising edge of RST_N on. A half runs from "
+        "one CMP edge\n(either direction, threshold VDDA/2) to the next. edges_max and "
+        "edges_min are the\nlargest and smallest counts of Vint crossing Vmid inside one "
+        "half, the crossing that\nends it included; one is healthy. s_excursion_mv is the "
+        "largest |S - Vmid|.\n\nA frame runs from one rise of SEL_OFF to the next and splits "
+        "into three channels\nof equal half counts. A half is Co-only when DRV_UP does not "
+        "move inside it. The\nk-th Co-only high half of each channel is compared across the "
+        "three channels, and\nso is the k-th low one; co_spread_high_ns and co_spread_low_ns "
+        "are the largest\ndifferences over all frames, co_spread_ns the larger of the two.",
         epilog=HALVES_COLUMNS, formatter_class=argparse.RawDescriptionHelpFormatter)
     command.add_argument("file")
-    command.add_argument("--vdda", type=spice_number, default=3.3)
-    command.add_argument("--after", type=spice_number,
-                         help="ignore samples and comparator edges before this time")
+    command.add_argument("--vdda", type=spice_number, default=3.3,
+                         help="CMP logic level (default 3.3)")
+    command.add_argument("--vddd", type=spice_number, default=1.2,
+                         help="DRV_UP, SEL_OFF and RST_N logic level (default 1.2)")
     command.add_argument("--hysteresis-mv", type=float, default=5.0,
                          help="Vint crossing hysteresis each side of Vmid (default 5 mV)")
     command.set_defaults(run=command_halves)

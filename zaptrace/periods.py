@@ -52,6 +52,18 @@ def rising_edges(time, value, logic_level):
     return times[directions > 0]
 
 
+def single_rise(time, value, logic_level, name):
+    """Time of the one rising edge of a signal that is switched on once in a run."""
+    edges = rising_edges(time, value, logic_level)
+    if len(edges) != 1:
+        raise WaveformError(f"{name} rises {len(edges)} times, once expected")
+    return float(edges[0])
+
+
+def release_time(time, rst_n, vddd):
+    return single_rise(time, rst_n, vddd, "RST_N")
+
+
 @dataclass(frozen=True)
 class Frame:
     start: float
@@ -165,22 +177,43 @@ def within(m, expected, tolerance_pct):
     return abs(m - expected) <= tolerance_pct / 100 * scale
 
 
-def segments(bounds, end=np.inf):
-    edges = [-np.inf] + sorted(bounds) + [end]
-    if len(set(edges)) != len(edges):
-        raise WaveformError("segment bounds must differ")
-    return list(zip(edges[:-1], edges[1:]))
+def opening_frame(frames, bound):
+    """The frame that a bench switch at bound opens: the switch lies in its first interval."""
+    for frame in frames:
+        if frame.start <= bound < frame.start + frame.toff / 2:
+            return frame
+    raise WaveformError(f"the switch at {bound * 1e6:.3f} us opens no whole frame")
 
 
 def segment_frames(decoded, bounds):
-    frames = []
-    for number, (start, end) in enumerate(segments(bounds), start=1):
-        frame = decoded.last(start, end)
-        if frame is None:
-            raise WaveformError(f"no complete frame in segment {number} "
-                                f"({start:g} s to {end:g} s)")
-        frames.append(frame)
-    return frames
+    """Whole frames between bench switches, one list for each segment.
+
+    Every switch must open a frame, and every segment must hold a frame.
+    """
+    bounds = sorted(bounds)
+    if len(set(bounds)) != len(bounds):
+        raise WaveformError("switch times must differ")
+    starts = [-np.inf] + [opening_frame(decoded.frames, bound).start for bound in bounds] + [np.inf]
+    segments = []
+    for number, (start, end) in enumerate(zip(starts[:-1], starts[1:]), start=1):
+        inside = [frame for frame in decoded.frames if start <= frame.start < end]
+        if not inside:
+            raise WaveformError(f"no whole frame in segment {number}")
+        segments.append(inside)
+    return segments
+
+
+def ppm_change(frames):
+    """Change of M from the second last frame to the last, in ppm of the last M."""
+    if len(frames) < 2:
+        raise WaveformError(f"{len(frames)} whole frame(s) where two are needed for the change of M")
+    previous, last = frames[-2:]
+    if previous.end != last.start:
+        raise WaveformError(f"the last two frames are not adjacent "
+                            f"({previous.end * 1e6:.3f} us and {last.start * 1e6:.3f} us)")
+    if last.m == 0:
+        raise WaveformError("the change of M is undefined at M = 0")
+    return 1e6 * (last.m - previous.m) / abs(last.m)
 
 
 def lambda_ppm(ms):
@@ -199,33 +232,104 @@ def lambda_ppm(ms):
 class Halves:
     vint_max: float
     vint_min: float
+    s_excursion: float
     halves: int
     shortest_half: float
     edges_max: int
     edges_min: int
+    co_spread_high: float
+    co_spread_low: float
 
 
-def analyse_halves(time, cmp, vint, vmid, vdda=3.3, after=None, hysteresis=0.005):
-    """Vint's extremes and its Vmid crossings within each comparator half.
+def frame_anchors(cmp_times, frame_starts):
+    """Index of the comparator edge that opens each frame.
 
-    A half runs from one CMP edge to the next and owns the crossings in
-    (start, end], so the crossing that ends it counts. Healthy is exactly one.
+    SEL_OFF follows the comparator edge that opens the offset channel by a gate
+    delay, so that edge is the last one before it, and SEL_OFF must rise in the
+    first half of the half that it opens.
     """
-    cmp_times, _ = crossings(time, cmp, vdda / 2, EDGE_HYSTERESIS * vdda)
-    cross_times, _ = crossings(time, np.asarray(vint) - np.asarray(vmid), 0.0, hysteresis)
+    anchors = []
+    for start in frame_starts:
+        index = int(np.searchsorted(cmp_times, start, side="right")) - 1
+        if index < 0:
+            continue
+        lag = start - cmp_times[index]
+        if index + 1 < len(cmp_times) and lag >= (cmp_times[index + 1] - cmp_times[index]) / 2:
+            raise WaveformError(f"SEL_OFF rises at {start * 1e6:.3f} us, "
+                                f"{lag * 1e9:.0f} ns after the last comparator edge")
+        anchors.append(index)
+    return anchors
 
-    window = np.ones(len(time), dtype=bool)
-    if after is not None:
-        window = np.asarray(time) >= after
-        cmp_times = cmp_times[cmp_times >= after]
-    if not np.any(window):
-        raise WaveformError(f"no samples after {after:g} s")
+
+def co_spreads(cmp_times, cmp_directions, drive_times, anchors):
+    """Worst spread of the Co-only halves across the three channels of a frame, high and low.
+
+    A half is Co-only when DRV_UP does not move inside it. Within each channel
+    the Co-only halves of one kind are taken in order, and the k-th of each
+    channel are compared.
+    """
+    worst = {1: None, -1: None}
+    for first, last in zip(anchors[:-1], anchors[1:]):
+        count = last - first
+        if count % 3:
+            raise WaveformError(f"the frame at {cmp_times[first] * 1e6:.3f} us holds {count} "
+                                f"halves, which do not split into three channels")
+        per_channel = count // 3
+        channels = {1: [], -1: []}
+        for channel in range(3):
+            begin = first + channel * per_channel
+            kinds = {1: [], -1: []}
+            for index in range(begin, begin + per_channel):
+                start, end = cmp_times[index], cmp_times[index + 1]
+                moved = np.any((drive_times > start) & (drive_times < end))
+                if not moved:
+                    kinds[int(cmp_directions[index])].append(end - start)
+            for kind in kinds:
+                channels[kind].append(kinds[kind])
+        for kind, lists in channels.items():
+            lengths = {len(halves) for halves in lists}
+            if len(lengths) != 1 or 0 in lengths:
+                raise WaveformError(f"the frame at {cmp_times[first] * 1e6:.3f} us has "
+                                    f"{[len(halves) for halves in lists]} Co-only "
+                                    f"{'high' if kind > 0 else 'low'} halves per channel")
+            spread = float(np.max(np.ptp(np.array(lists), axis=0)))
+            worst[kind] = spread if worst[kind] is None else max(worst[kind], spread)
+    if worst[1] is None:
+        raise WaveformError("no whole frame after the release for the Co-only halves")
+    return worst[1], worst[-1]
+
+
+def analyse_halves(time, cmp, vint, vmid, s, drv_up, sel_off, rst_n, vdda=3.3, vddd=1.2,
+                   hysteresis=0.005):
+    """Integrator figures from the release of RST_N on.
+
+    A half runs from one CMP edge to the next and owns the Vint crossings of
+    Vmid in (start, end], so the crossing that ends it counts. Healthy is
+    exactly one. It is high when CMP is high.
+    """
+    time = np.asarray(time, dtype=float)
+    vmid = np.asarray(vmid, dtype=float)
+    release = release_time(time, rst_n, vddd)
+    cmp_times, cmp_directions = crossings(time, cmp, vdda / 2, EDGE_HYSTERESIS * vdda)
+    cross_times, _ = crossings(time, np.asarray(vint) - vmid, 0.0, hysteresis)
+    drive_times, _ = crossings(time, drv_up, vddd / 2, EDGE_HYSTERESIS * vddd)
+    frame_starts = rising_edges(time, sel_off, vddd)
+
+    after = cmp_times >= release
+    cmp_times, cmp_directions = cmp_times[after], cmp_directions[after]
+    frame_starts = frame_starts[frame_starts >= release]
     if len(cmp_times) < 2:
-        raise WaveformError(f"{len(cmp_times)} comparator edge(s) found, no complete half")
+        raise WaveformError(f"{len(cmp_times)} comparator edge(s) after the release, "
+                            f"no complete half")
 
     starts, ends = cmp_times[:-1], cmp_times[1:]
     counts = (np.searchsorted(cross_times, ends, side="right")
               - np.searchsorted(cross_times, starts, side="right"))
-    vint = np.asarray(vint)[window]
-    return Halves(float(vint.max()), float(vint.min()), len(starts),
-                  float(np.min(ends - starts)), int(counts.max()), int(counts.min()))
+    window = time >= release
+    vint = np.asarray(vint, dtype=float)[window]
+    excursion = np.asarray(s, dtype=float)[window] - vmid[window]
+    high, low = co_spreads(cmp_times, cmp_directions, drive_times,
+                           frame_anchors(cmp_times, frame_starts))
+    return Halves(float(vint.max()), float(vint.min()), float(np.abs(excursion).max()),
+                  len(starts), float(np.min(ends - starts)), int(counts.max()),
+                  int(counts.min()), high, low)
