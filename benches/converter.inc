@@ -40,9 +40,9 @@ cbref dref 0 1p
 cbx dx 0 {1p + cp1}
 cp2 sns_e 0 {cp2}
 
-* Frame counter. SEL_OFF rises at the start of every offset channel, so frame_k goes high at the
-* start of the k-th whole frame after the release. The first offset channel after the release is
-* cut: it began under reset, and OUT has no rising edge at its start.
+* Frame counter. SEL_OFF rises at the start of every offset channel, so frame1 to frame5 go high
+* at the starts of the first five whole frames after the release. The offset channel that runs at
+* the release began under reset, and OUT has no rising edge at its start, so that frame is cut.
 Afc_in [sel_off rst_n] [sel_off_fc rst_n_fc] fc_adc
 .model fc_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 Afc_clear rst_n_fc clear_fc fc_inv
