@@ -1,7 +1,7 @@
 * cable: Cx 10 pF measured with Cp1 0 for one whole frame and with 100 pF on the drive line for two
 .include converter.inc
 .param cx=10p cref=15p coff=0 cp1=0 cable=100p tjoin=1.5u
-.param tstop={trst + 1.5*4*kframe*(cframe + cx)}
+.param tstop={trst + 1.5*3*kframe*(cframe + cx)}
 .tran 20n {tstop} 0 1u
 
 * The cable waits at 0 V and joins the drive line at the start of frame 2, while DX is unselected

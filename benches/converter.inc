@@ -2,7 +2,7 @@
 .include top.inc
 .include digital.inc
 .param vdd=3.3 vddd=1.2
-.param cx=10p cref=15p coff=0 cp1=0 cp2=5p tramp=2u trst=150u
+.param cx=10p cref=15p coff=0 cp1=0 cp2=5p tramp=2u trst=60u
 
 * Bound on a frame's length, for the stop times: first-order chopper cycles at the highest supply
 * and the planned I_int, with Co1 + Co2 and 2 pF of pins on every channel. Runs end on the frame
@@ -41,8 +41,8 @@ cbx dx 0 {1p + cp1}
 cp2 sns_e 0 {cp2}
 
 * Frame counter. SEL_OFF rises at the start of every offset channel, so frame1 to frame5 go high
-* at the starts of the first five whole frames after the release. The offset channel that runs at
-* the release began under reset, and OUT has no rising edge at its start, so that frame is cut.
+* at the starts of the first five frames after the release. Reset leaves the sequencer in the
+* sensor channel's last period, so the first comparator edge after the release opens a whole frame.
 Afc_in [sel_off rst_n] [sel_off_fc rst_n_fc] fc_adc
 .model fc_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 Afc_clear rst_n_fc clear_fc fc_inv

@@ -39,14 +39,14 @@ let vth = 0.5 * v(vddd)[0]
 let vth_h = 0.5 * v(vdda)[0]
 
 * delays from CMP to the drives on the analog side, over an A and a B period
-meas tran dir_rise trig v(cmp_h) val=vth_h fall=1 td=4.5u targ v(dir_h) val=vth_h rise=1 td=4.5u
-meas tran drv_up_rise trig v(cmp_h) val=vth_h fall=1 td=4.5u targ v(drv_up_h) val=vth_h rise=1 td=4.5u
-meas tran co2_rise trig v(cmp_h) val=vth_h fall=1 td=4.5u targ v(co2_h) val=vth_h rise=1 td=4.5u
-meas tran co1_rise trig v(cmp_h) val=vth_h fall=1 td=6.5u targ v(co1_h) val=vth_h rise=1 td=6.5u
-meas tran dir_fall trig v(cmp_h) val=vth_h rise=1 td=5.5u targ v(dir_h) val=vth_h fall=1 td=5.5u
-meas tran drv_up_fall trig v(cmp_h) val=vth_h rise=1 td=5.5u targ v(drv_up_h) val=vth_h fall=1 td=5.5u
-meas tran co2_fall trig v(cmp_h) val=vth_h rise=1 td=5.5u targ v(co2_h) val=vth_h fall=1 td=5.5u
-meas tran co1_fall trig v(cmp_h) val=vth_h rise=1 td=7.5u targ v(co1_h) val=vth_h fall=1 td=7.5u
+meas tran dir_rise trig v(cmp_h) val=vth_h fall=1 td=2.5u targ v(dir_h) val=vth_h rise=1 td=2.5u
+meas tran drv_up_rise trig v(cmp_h) val=vth_h fall=1 td=2.5u targ v(drv_up_h) val=vth_h rise=1 td=2.5u
+meas tran co2_rise trig v(cmp_h) val=vth_h fall=1 td=2.5u targ v(co2_h) val=vth_h rise=1 td=2.5u
+meas tran co1_rise trig v(cmp_h) val=vth_h fall=1 td=4.5u targ v(co1_h) val=vth_h rise=1 td=4.5u
+meas tran dir_fall trig v(cmp_h) val=vth_h rise=1 td=3.5u targ v(dir_h) val=vth_h fall=1 td=3.5u
+meas tran drv_up_fall trig v(cmp_h) val=vth_h rise=1 td=3.5u targ v(drv_up_h) val=vth_h fall=1 td=3.5u
+meas tran co2_fall trig v(cmp_h) val=vth_h rise=1 td=3.5u targ v(co2_h) val=vth_h fall=1 td=3.5u
+meas tran co1_fall trig v(cmp_h) val=vth_h rise=1 td=5.5u targ v(co1_h) val=vth_h fall=1 td=5.5u
 let rises = vector(4)
 let rises[0] = dir_rise
 let rises[1] = drv_up_rise
@@ -62,7 +62,7 @@ let delay_ns = 1e9 * max(vecmax(rises), vecmax(falls))
 echo "skew_ns = $&skew_ns"
 echo "delay_ns = $&delay_ns"
 
-* OUT rising edges from offset period 2 to the next one
+* OUT rising edges from the first after the release: offset periods 0 and 2, reference, sensor, offset
 meas tran out_rise1 when v(out)=vth rise=1 from=1.6u
 meas tran out_rise2 when v(out)=vth rise=2 from=1.6u
 meas tran out_rise3 when v(out)=vth rise=3 from=1.6u
@@ -76,13 +76,14 @@ echo "interval1_us = $&interval1_us"
 echo "interval2_us = $&interval2_us"
 echo "interval3_us = $&interval3_us"
 echo "interval4_us = $&interval4_us"
-let frame_bad = (abs(interval1_us - 4) gt 0.01) + (abs(interval2_us - 8) gt 0.01)
-let frame_bad = frame_bad + (abs(interval3_us - 8) gt 0.01) + (abs(interval4_us - 4) gt 0.01)
+let frame_bad = (abs(interval1_us - 4) gt 0.01) + (abs(interval2_us - 4) gt 0.01)
+let frame_bad = frame_bad + (abs(interval3_us - 8) gt 0.01) + (abs(interval4_us - 8) gt 0.01)
 
 let timing_bad = (frame_bad gt 0) + (skew_ns gt 3) + (delay_ns gt 50)
 
 * Sample every half period 0.5 us after its CMP edge. Half k starts at 2 us + k us, and even k
-* is a high half. Period and channel count from the first rising edge after reset.
+* is a high half. Reset leaves the sensor channel's last period, so the first rising edge after
+* the release starts period 0 of the offset channel.
 * linearize makes a new plot, so the figures above are carried over as variables.
 set timing_bad = "$&timing_bad"
 linearize vdda vddd cmp_h out sel_off_h sel_ref_h sel_x_h drv_up_h co1_h co2_h dir_h
@@ -90,14 +91,14 @@ let step = 2n
 let vth = 0.5 * v(vddd)[0]
 let vth_h = 0.5 * v(vdda)[0]
 let i = floor(1u / step + 0.5)
-let reset_bad = (v(sel_off_h)[i] lt vth_h) + (v(sel_ref_h)[i] gt vth_h) + (v(sel_x_h)[i] gt vth_h)
-let reset_bad = reset_bad + (v(out)[i] lt vth)
+let reset_bad = (v(sel_off_h)[i] gt vth_h) + (v(sel_ref_h)[i] gt vth_h) + (v(sel_x_h)[i] lt vth_h)
+let reset_bad = reset_bad + (v(out)[i] gt vth)
 let wrong_halves = 0
 echo "period channel half CMP OUT SEL_OFF SEL_REF SEL_X DRV_UP CO1 CO2 DIR"
 let k = 0
 while k < 36
   let i = floor((2.5u + k * 1u) / step + 0.5)
-  let edges = floor(k / 2) + 1
+  let edges = floor(k / 2)
   let period = edges - 4 * floor(edges / 4)
   let channel = floor(edges / 4) - 3 * floor(edges / 12)
   let high = (k - 2 * floor(k / 2)) eq 0

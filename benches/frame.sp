@@ -1,7 +1,7 @@
 * frame: start-up from a supply ramp, two whole frames after the release at Cx 10 pF, Cref 15 pF, Coff 0
 .include converter.inc
 .param cx=10p cref=15p coff=0 cp1=0
-.param tstop={trst + 1.5*3*kframe*(cframe + cx)}
+.param tstop={trst + 1.5*2*kframe*(cframe + cx)}
 .tran 20n {tstop} 0 1u
 
 .control

@@ -1,7 +1,7 @@
 * lambda: one whole frame at Cx 0, one at c1 and two at 2 c1 in one run
 .include converter.inc
 .param c1=5p cx=0 cref=15p coff=0 cp1=0 tjoin=1.5u
-.param tstop={trst + 1.5*kframe*(5*cframe + 5*c1)}
+.param tstop={trst + 1.5*kframe*(4*cframe + 5*c1)}
 .tran 20n {tstop} 0 1u
 
 * Two capacitors of c1 join Cx, ca at the start of frame 2 and cb at the start of frame 3. While one

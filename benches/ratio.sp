@@ -2,8 +2,8 @@
 .include converter.inc
 .param cx=10p cref=15p coff=0 cp1=0
 
-* the cut frame after the release and two whole ones, with half as much again in reserve
-.param tstop={trst + 1.5*3*kframe*(cframe + cx)}
+* two frames after the release, with half as much again in reserve
+.param tstop={trst + 1.5*2*kframe*(cframe + cx)}
 .tran 20n {tstop} 0 1u
 
 .control

@@ -1,7 +1,7 @@
 * supply: mean current from VDDA and VDDD over the first whole frame after the release, bias current included, Cx 10 pF
 .include converter.inc
 .param cx=10p cref=15p coff=0 cp1=0
-.param tstop={trst + 1.5*2*kframe*(cframe + cx)}
+.param tstop={trst + 1.5*kframe*(cframe + cx)}
 .tran 20n {tstop} 0 1u
 
 .control

@@ -17,10 +17,10 @@ module zt_sequencer (
 );
 
   logic [1:0] period;
+  logic [1:0] period_n;
   logic [1:0] period_next;
   logic       offset_next;
-  logic       sel_off_n;
-  logic       out_n;
+  logic       sel_x_n;
   logic       chop_b;
 
   // next state
@@ -28,29 +28,32 @@ module zt_sequencer (
   assign offset_next = (period == 2'd3) ? SEL_X : SEL_OFF;
 
   // period, channel and frame output
-  // SEL_OFF and OUT are stored inverted so that every flop resets to 0. A simulator that starts
-  // at 0 without seeing a reset edge (Verilator under d_cosim) then still starts in the reset state.
+  // Reset leaves the sequencer in the last period of the sensor channel with OUT low, so the
+  // first comparator edge after the release starts a whole frame with a rising OUT edge.
+  // The period and SEL_X are stored inverted so that every flop resets to 0. A simulator that
+  // starts at 0 without seeing a reset edge (Verilator under d_cosim) then still starts in the
+  // reset state.
   always_ff @(posedge CMP or negedge RST_N) begin
     if (!RST_N) begin
-      period    <= 2'd0;
-      sel_off_n <= 1'b0;
-      SEL_REF   <= 1'b0;
-      SEL_X     <= 1'b0;
-      out_n     <= 1'b0;
+      period_n <= 2'd0;
+      SEL_OFF  <= 1'b0;
+      SEL_REF  <= 1'b0;
+      sel_x_n  <= 1'b0;
+      OUT      <= 1'b0;
     end else begin
-      period <= period_next;
+      period_n <= ~period_next;
       if (period == 2'd3) begin
-        sel_off_n <= !SEL_X;
-        SEL_REF   <= SEL_OFF;
-        SEL_X     <= SEL_REF;
+        SEL_OFF <= SEL_X;
+        SEL_REF <= SEL_OFF;
+        sel_x_n <= !SEL_REF;
       end
       // The offset channel toggles OUT every period, so its two short intervals mark the frame.
-      out_n <= offset_next ? period_next[0] : period_next[1];
+      OUT <= offset_next ? !period_next[0] : !period_next[1];
     end
   end
 
-  assign SEL_OFF = !sel_off_n;
-  assign OUT     = !out_n;
+  assign period = ~period_n;
+  assign SEL_X  = !sel_x_n;
 
   // drives
   assign chop_b = period[0];
