@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each finding below was worked
+The plan was reviewed three times: twice before and during the first cut, and once more for its
+second revision. Each finding below was worked
 through with a concrete case. The last column names the bench, run or test that covers it,
 or says that it is still to come. Rows of the specification that are not met yet stand in
 ``signoff/pending``.
@@ -100,41 +101,68 @@ Second round
    :header-rows: 1
    :widths: 6 34 9 26 25
 
-   * - Case
+   * - Id
      - Failing case
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 1
-     - At the start of a sensor half, DRV_UP and CO2 switch together but Co2 ramps for
-       300 ns. The new half sees the full VDDA/4 of lag and pushes its peak into S before
-       the integrator responds; at 3.0 V with 300 pF on S, Vint heads above the supply.
+   * - R2.1
+     - At 3.0 V with Cx = 300 pF the N half turns on while Co2 is still ramping, sees 0.75 V of
+       lag and sinks over 200 uA; with 0.3 us of integrator lag Vint heads above the supply.
      - serious
-     - The hand-over between the halves is delayed by about 0.5 us inside the transfer
-       stage, so the new half starts once the Co2 step has landed. Until then the old half
-       holds the electrode. In scratch runs of one transfer on the schematic of zt_core with an
-       ideal integrator of 10 MHz at tt, Vint peaked at
-       Vb1 + 0.07 V (10 pF), Vb1 + 0.12 V (300 pF) and Vb1 + 0.24 V (300 pF behind
-       100 pF of cable). On the whole circuit the case is not closed: Vint still peaks at
-       2.83 V (Vb1 + 0.36 V) at tt with 300 pF and 100 pF of cable, just after the
-       comparator edge that starts a B period of the reference channel, and at the slow
-       corner it reached VDDA there.
-     - frame's Vint extremes in CI; the 300 pF points outside CI (``doc/first_cut_runs.rst``);
-       still open and listed in ``signoff/pending``
-   * - 2
-     - The accuracy rows run on the schematic core, while the requirements want them with
-       the core extracted. A 20 fF asymmetry of DX and DOFF to SNS is a 1 % error at 2 pF.
+     - The stage starts about 0.6 us after the edge and its tail rises over about 0.5 us (soft
+       start), and the integrator OTA has a class-AB output. In the burst bench (schematic) Vint
+       stays within Vb1 + 0.16 V and Vb2 - 0.18 V, and S within 36 mV of Vmid, at every corner,
+       with 300 pF, 300 pF behind 100 pF and 1 pF behind 100 pF. A longer delay was tried and
+       made the burst larger (``doc/transfer_runs.rst``).
+     - burst bench at every corner (CI); frame and ratio print Vint's extremes and S's
+       excursion; whole-converter runs at 300 pF outside CI are still to be made
+   * - R2.2
+     - The accuracy rows run on the schematic core, while the requirements want them with the
+       core extracted. A 20 fF asymmetry of DX and DOFF to SNS is a 1 % error at 2 pF.
      - serious
-     - The core is not drawn yet. When it is, every transistor row will take the zt_core
-       netlist extracted in the same run, and fail where it is missing, and the extracted
-       differential pin capacitances will be checked against the 2 fF budget.
-     - open: listed in ``signoff/pending``
-   * - 3
-     - The chop order + - + - leaves about 120 ppm of a 50 Hz pickup of 10 nA at 100 pF,
-       where + - - + leaves 5 ns a cycle. The reason given for + - + - does not hold, since
-       the limit is on mean current.
+     - zt_core is drawn, and the models configuration gives it its layout key, so every
+       transistor row simulates the core as extracted (capacitance only). The extracted
+       differential pin capacitances have a row of their own.
+     - every transistor row; pin_cap_dx and pin_cap_dref in ``signoff/zt_core.toml``
+   * - R2.3
+     - The chop order + - + - leaves about 120 ppm of a 50 Hz pickup of 10 nA at 100 pF, where
+       + - - + leaves about 5 ns a cycle.
      - moderate
-     - Not fixed in the first cut. The fix (+ - - +, with S disconnected and SNS held at
-       Vmid by a class-AB buffer in the Co1-only half) changes the sequencer and adds a
-       block. No row applies interference yet.
-     - open: listed in ``signoff/pending`` with an interference bench still to come
+     - Not fixed yet. + - - + needs the hidden returns (zt_hold, HOLD and RET from the
+       sequencer). I_int can already be halved by HOLD in zt_ota; the rest is not built.
+     - open: listed in ``signoff/pending`` (chop_order, interference)
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3.1
+     - At 3.6 V, 125 C with Cx = 300 pF the burst rule allows only 12 uA into S. Started at the
+       edge, the stage sees 0.885 V of lag, pushes about 30 pC and Vint clips; a 1 us gate ramp
+       alone still leaves Vb1 + 0.27 to 0.4 V.
+     - serious
+     - As R2.1: delayed start, soft start of the tail, class-AB output. At the fast corner the
+       burst bench gives Vint at most Vb1 + 0.16 V with 300 pF, with or without cable.
+     - burst bench at every corner (CI)
+   * - R3.2
+     - At 3.0 V with 300 pF, 100 pF of cable and a large Cp2, the hidden return and the hold
+       buffer are still 7 to 10 mV off at the reconnection: M about 3 to 4 % low.
+     - serious
+     - The plan's fix (I_int halved in hidden halves, a 300 uA return in the first half of the
+       hidden half, the settling targets) is not built yet, apart from the halving in zt_ota.
+     - open: listed in ``signoff/pending`` (chop_order)
+   * - R3.3
+     - Nothing orders the return source after the S switch; 0.5 ns of overlap leaks a
+       channel-dependent 0.18 pC into Cint at 2 pF.
+     - serious
+     - Break before make at both ends of HOLD, to be built with zt_hold.
+     - open: listed in ``signoff/pending`` (chop_order)

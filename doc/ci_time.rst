@@ -1,0 +1,83 @@
+CI time
+=======
+
+CI time is a design figure. The bars are the whole ``.ci/run`` within 30 minutes on 8 cores,
+all simulations together within 240 CPU-minutes and no single run over 15 minutes, so that CI
+also lands on a machine with fewer cores (CI stops at 120 minutes). Every whole run of the
+sign-off is recorded below, with its wall and CPU time.
+
+Whole runs
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 48
+
+   * - Run
+     - Wall
+     - CPU
+     - Notes
+   * - first cut, ``.ci/run`` on a clean clone
+     - 68 min
+     - 994 CPU-min
+     - 8 cores, machine otherwise idle; SIGNOFF FAIL (a slow-corner ratio miss not yet
+       listed). The same run on a busy machine took 138 min and stopped on two time-outs.
+
+Where the time goes
+-------------------
+
+A profile of a 300 us cut of the frame deck (Cx 10 pF, tt, schematic, gear with reltol 1e-4)
+gave 23.8k accepted and 10.4k rejected time points and 112.6k Newton iterations. The 26
+comparator edges take about 800 points each, 21.1k of the total, and only about 110 points fall
+in each half between edges. Within one edge the comparator's decision takes about 185 points,
+the bridges, kit buffers and level shifters 60 to 115, the first stage's hysteresis recovery
+and the Co driver's start 115 to 170, the end of blanking about 130 and the transfer stage 85 to
+145. A frame therefore costs about the same at any Cx, because it always has 24 halves.
+
+Settings that were tried on the same deck (each also run once with every tolerance halved):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Setting
+     - Accepted
+     - Iterations
+     - Points per edge
+     - Against its own halved-tolerance run
+   * - gear, reltol 1e-4 (kept)
+     - 23763
+     - 112611
+     - 851
+     - half durations within 0.61 ns, M within 20 ppm
+   * - trap
+     - 17323
+     - 87696
+     - 613
+     - within 0.43 ns, 15 ppm; stopped with "timestep too small" at the slow corner
+   * - trap, maxstep 0.25 us
+     - 17727
+     - 88155
+     - 616
+     - within 0.025 ns, 1.7 ppm; ran at every corner, but only with this maxstep
+   * - gear, xtrtol=2
+     - 19053
+     - 95111
+     - 682
+     - within 1.1 ns, 38 ppm
+
+ngspice sets trtol to 1 whenever XSPICE devices are present, which is why trtol=20 changed
+nothing in the first cut's profile; ``set xtrtol=N`` overrides it. Looser tolerances (gear
+reltol 1e-3, gear xtrtol=7, trap with xtrtol=2) stopped at the first comparator decision after
+the reset, at 34 us. The step that reaches the decision after a long quiet stretch at the 1 us
+maximum step is rejected and cut to the minimum. A 20 fF load on the comparator's second stage
+gets that first decision through, but the run then stops at the end of blanking, so the
+comparator needs a decision that survives long steps before the tolerances can be eased. We
+kept gear with reltol 1e-4.
+
+The benches now hold RST_N until 60 us, start decoding at the release, and stop on a frame
+counter (bench logic on SEL_OFF) once their last frame has closed. The sequencer resets into
+the sensor channel's last period, so the first frame after the release is whole; before that
+change 22 % of a ratio run's points fell in a cut frame and 30 % before the release. The
+ratio bench at 10 pF went from 19 min 14 s to 13 min 1 s of wall time at tt (single runs on a
+shared machine).
