@@ -4,8 +4,11 @@
 
 * input pair and mirror load
 XMT tail vbp vdda vdda sg13_hv_pmos w=168u l=2u ng=14 as=34.8p ad=34.8p ps=204.9u pd=204.9u $ 28 uA, 14 bias units
-XM1 d1 inp tail tail sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ moderate inversion, so the hysteresis drifts little with temperature
-XM2 o1 inn tail tail sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+* The reference (inn) sits on the diode side and the integrator output on the side that swings.
+* The other way round, the swinging drain kicked some 60 fC into Vmid at every decision, and S,
+* which follows Vmid, was still settling at the next one, so a half's length depended on the last.
+XM1 d1 inn tail tail sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ moderate inversion, so the hysteresis drifts little with temperature
+XM2 o1 inp tail tail sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 XM3 d1 d1 vss vss sg13_hv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ low gm/ID for noise, longer would cost delay
 XM4 o1 d1 vss vss sg13_hv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
@@ -54,9 +57,9 @@ XMKNE qb enb kn vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMI2P q qb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMI2N q qb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output buffer
-XMI3P ob q vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMI3N ob q vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output buffer, from qb because the first stage's inputs are swapped
+XMI3P ob qb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI3N ob qb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI4P out ob vdda vdda sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ drives the level shifter
 XMI4N out ob vss vss sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
