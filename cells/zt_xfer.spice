@@ -2,8 +2,9 @@
 .subckt zt_xfer vdda vss drv vint vb1 vb2 drv_up vbn vbp
 
 * enable delay, both edges
-* The half changes about 1.2 us after DRV_UP, once the Co ramp (300 ns) has passed the
-* integrator's lag (3 tau with up to 420 pF on S), so the new half starts near VDDA/12 of lag.
+* The half changes about 0.6 us after DRV_UP, once the Co ramp (300 ns) has mostly passed the
+* integrator, so the new half starts near VDDA/12 of lag. A later start is worse, because I_int
+* keeps widening the lag (0.11 V/us) and the stage then starts with a larger burst.
 xmdp1 dsp vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=7.2p ad=7.2p ps=25.2u pd=25.2u $ 2 uA starve
 xmdp2 dly drv_up dsp vdda sg13_hv_pmos w=2u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xmdn2 dly drv_up dsn vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u

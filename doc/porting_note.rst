@@ -62,6 +62,12 @@ the README's results table names.
      - With the sense pin fixed, two like transfers in a row need an edge hidden from S.
        That needs a buffer on the sense pin, which is not built yet. This is an open item
        of the design review (second round, case 3).
+   * - Comparator reference on the quiet side
+     - Vmid drives the first-stage input device on the diode side, Vint the one on the output
+       side; the output buffer takes the latch's other node
+     - With Vmid on the output side, each decision kicked Vmid by about 3 mV through the
+       swinging drain. S follows Vmid, so the charge on S at a decision depended on the length
+       of the half before it (``doc/failures/co_half_memory.rst``).
    * - Slew-limited Co drivers and comparator blanking
      - Co ramps of about 300 ns (334 ns rising, 301 ns falling at tt), blanking of 340 ns
      - The sg13_hv logic edges would otherwise kick Vint back through the hysteresis.

@@ -1,7 +1,7 @@
 Co-only halves remembered the half before them
 ==============================================
 
-In the frame bench at tt (schematic, Cx 10 pF), the Co-only low halves that follow a sensor
+In the frame bench at tt (schematic, Cx 10 pF, commit a64e760), the Co-only low halves that follow a sensor
 transfer lasted 4.665 us in the reference and sensor channels and 4.679 us in the offset
 channel, where the half before them is short. The spread was the same with the first cut's OTA
 and with the class-AB one, so the OTA's own bias was not the cause. That spread does not cancel
@@ -18,5 +18,6 @@ output node o1 as its drain.
 Fix: the comparator's reference now drives the input device on the diode side (d1), and Vint the
 one whose drain swings. The output buffer takes qb instead of q, so CMP keeps its polarity. A
 kick into Vint is absorbed by the OTA's output and changes no charge on Cint. In the frame bench
-on the fixed netlist, co_spread_ns fell from 13.9 ns to 4.3 ns (high halves from 3.3 to 0.6 ns)
+on the fixed netlist (commit 6ede448, tt, zt_core extracted and the other blocks as schematics),
+co_spread_ns fell from about 14 ns to 4.3 ns (the high halves' spread from about 4 ns to 0.6 ns)
 and M moved from 587 ppm to 55 ppm low at 10 pF.
