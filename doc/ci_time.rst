@@ -22,6 +22,12 @@ Whole runs
      - 994 CPU-min
      - 8 cores, machine otherwise idle; SIGNOFF FAIL (a slow-corner ratio miss not yet
        listed). The same run on a busy machine took 138 min and stopped on two time-outs.
+   * - class-AB OTA, soft start, extracted core, ``.ci/run`` on a clean clone of commit 33101da
+     - 128 min
+     - 706 CPU-min
+     - 8 cores, shared with one helper's two simulations; SIGNOFF FAIL: at the slow corner the
+       frame, the ratio at 2 pF and the cable runs stopped with "timestep too small" (48 us to
+       478 us), and the run is past CI's 120-minute limit
 
 Where the time goes
 -------------------
