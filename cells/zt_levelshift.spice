@@ -48,10 +48,10 @@ Xw1 in_b vss cparasitic c=2f
 .ends zt_ls_down
 
 * bank
-* DRV_UP, CO1, CO2 and DIR use the same unit and must see similar loads, so that their
-* edges reach the analog side together.
-.subckt zt_levelshift vddd vdda vss sel_off sel_ref sel_x drv_up co1 co2 dir cmp_h sel_off_h sel_ref_h
-+ sel_x_h drv_up_h co1_h co2_h dir_h cmp_d
+* DRV_UP, CO1, CO2, DIR, HOLD and RET use the same unit and must see similar loads, so that
+* their edges reach the analog side together.
+.subckt zt_levelshift vddd vdda vss sel_off sel_ref sel_x drv_up co1 co2 dir hold ret cmp_h sel_off_h
++ sel_ref_h sel_x_h drv_up_h co1_h co2_h dir_h hold_h ret_h cmp_d
 Xsel_off vddd vdda vss sel_off sel_off_h zt_ls_up
 Xsel_ref vddd vdda vss sel_ref sel_ref_h zt_ls_up
 Xsel_x vddd vdda vss sel_x sel_x_h zt_ls_up
@@ -59,5 +59,7 @@ Xdrv_up vddd vdda vss drv_up drv_up_h zt_ls_up
 Xco1 vddd vdda vss co1 co1_h zt_ls_up
 Xco2 vddd vdda vss co2 co2_h zt_ls_up
 Xdir vddd vdda vss dir dir_h zt_ls_up
+Xhold vddd vdda vss hold hold_h zt_ls_up
+Xret vddd vdda vss ret ret_h zt_ls_up
 Xcmp vddd vdda vss cmp_h cmp_d zt_ls_down
 .ends zt_levelshift
