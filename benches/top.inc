@@ -10,5 +10,6 @@
 .include ../cells/zt_comp.spice
 .include ../cells/zt_bias.spice
 .include ../cells/zt_levelshift.spice
+.include ../cells/zt_hold.spice
 .include ../cells/zt_core.spice
 .include ../cells/zaptrace_cap.spice

@@ -1,9 +1,12 @@
 * zaptrace_cap: analog top of the capacitance-to-period converter
-.subckt zaptrace_cap vdda vss vddd ibias doff dref dx sns cmp_d sel_off sel_ref sel_x drv_up co1 co2 dir
+.subckt zaptrace_cap vdda vss vddd ibias doff dref dx sns cmp_d sel_off sel_ref sel_x drv_up co1 co2 dir hold
++ ret
 xbias vdda vss ibias vbp vb1 vmid vb2 zt_bias
-xls vddd vdda vss sel_off sel_ref sel_x drv_up co1 co2 dir cmp_h sel_off_h sel_ref_h sel_x_h drv_up_h co1_h co2_h dir_h cmp_d zt_levelshift
-xcore vdda vss doff dref dx sns s drv vint vb1 vb2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
-xota vdda vss vmid s vint co1_h co2_h dir_h vss ibias vbp zt_ota
+xls vddd vdda vss sel_off sel_ref sel_x drv_up co1 co2 dir hold ret cmp_h sel_off_h sel_ref_h sel_x_h drv_up_h
++ co1_h co2_h dir_h hold_h ret_h cmp_d zt_levelshift
+xcore vdda vss doff dref dx sns sn drv vint vb1 vb2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
+xhold vdda vss sn s drv hold_h ret_h ibias vbp zt_hold
+xota vdda vss vmid s vint co1_h co2_h dir_h hold_h ibias vbp zt_ota
 xcomp vdda vss vint vmid cmp_h ibias vbp zt_comp
 
 * estimated wire loads
@@ -21,4 +24,9 @@ xwdir dir_h vss cparasitic c=40f
 xwsoff sel_off_h vss cparasitic c=30f
 xwsref sel_ref_h vss cparasitic c=30f
 xwsx sel_x_h vss cparasitic c=30f
+xwhold hold_h vss cparasitic c=60f
+xwret ret_h vss cparasitic c=30f
+xwsn sn vss cparasitic c=100f
+xws s vss cparasitic c=100f
+xwdrv drv vss cparasitic c=60f
 .ends zaptrace_cap

@@ -134,7 +134,9 @@ Second round
        where + - - + leaves 5 ns a cycle. The reason given for + - + - does not hold, since
        the limit is on mean current.
      - moderate
-     - Not fixed in the first cut. The fix (+ - - +, with S disconnected and SNS held at
-       Vmid by a class-AB buffer in the Co1-only half) changes the sequencer and adds a
-       block. No row applies interference yet.
-     - open: listed in ``signoff/pending`` with an interference bench still to come
+     - + - - + restored. The sequencer runs A B B A and asserts HOLD in the low half of the
+       first B and in the high half that opens each channel. zt_hold then cuts SNS off from
+       S, holds it at S's level with a class-AB follower and returns the drive line to its
+       rail. No row applies interference yet.
+     - the sequencer's reset test and cosimulation smoke test, the hold bench; the
+       interference bench is still to come

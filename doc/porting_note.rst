@@ -46,10 +46,23 @@ the README's results table names.
        has moved. After the delay the stage starts near VDDA/12 of lag. Until then the old
        half keeps the electrode at its rail.
    * - Chop order
-     - + - + - (A B A B)
-     - With the sense pin fixed, two like transfers in a row need an edge hidden from S.
-       That needs a buffer on the sense pin, which is not built yet. This is an open item
-       of the design review (second round, case 3).
+     - + - - + (A B B A) in every channel, with two hidden returns per channel: up in the
+       low half of the first B, down in the high half that opens the next channel
+     - + - - + cancels a linearly drifting pickup on SNS, which + - + - leaves. Two like
+       transfers in a row need the electrode back at its rail without its charge reaching
+       Cint, so during HOLD the sense pin is cut off from S and held at S's level, and the
+       drive line is returned to its rail. I_int is halved in both hidden halves, so they
+       last about 9 us at 3.0 V and the return settles inside them.
+   * - Hidden returns (zt_hold)
+     - S switch 48/144 um, 85 Ohm at 3.0 V, -40 C. Class-AB follower from S in its own loop,
+       reaching the sense pin through a small transmission gate of a few hundred Ohm. Return
+       source of about 300 uA on DRV, on 50 to 60 ns after HOLD rises for a fixed 4.4 to
+       4.7 us, with soft edges
+     - The follower runs all the time, so it is settled when HOLD rises, and the series gate
+       keeps its loop stable from 0 to 420 pF on the pin. The S switch opens before the
+       follower connects and closes after it lets go. HOLD ends at a comparator edge that
+       the analog side cannot predict, so the return source has a one-shot whose on-time
+       grows with VDDA, as the charge to be returned does.
    * - Slew-limited Co drivers and comparator blanking
      - Co ramps of about 300 ns (334 ns rising, 301 ns falling at tt), blanking of 340 ns
      - The sg13_hv logic edges would otherwise kick Vint back through the hysteresis.
