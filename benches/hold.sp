@@ -100,7 +100,7 @@ xwdrv drv 0 cparasitic c=60f
 .tran 5n {tend} 0 50n
 
 .control
-save v(sn) v(s) v(vmid) v(dx_e) v(vdda) v(hold_h) v(xhold.en) v(vint) i(vq) i(vdh) v(sn_r) v(s_r)
+save v(sn) v(s) v(vmid) v(dx_e) v(vdda) v(hold_h) v(xhold.en) v(xhold.s_on) v(vint) i(vq) i(vdh) v(sn_r) v(s_r)
 run
 let vth = 0.5 * v(vdda)[0]
 let sn_s = v(sn) - v(s)
@@ -148,17 +148,23 @@ meas tran sn_max_up max sn_s from=$&hold_rise2 to=$&hold_fall2
 meas tran sn_min_down min sn_s from=$&hold_rise4 to=$&hold_fall4
 let sn_excursion_mv = 1e3 * max(abs(sn_max_up), abs(sn_min_down))
 
-* Charge from zt_hold into S while HOLD is high. The window opens 15 ns after HOLD rises, once
-* the switch is open, and closes at the edge that ends the half.
-let open2 = hold_rise2 + 15n
-let open4 = hold_rise4 + 15n
+* S switch edges, the gate of its NMOS
+meas tran switch_open1 when v(xhold.s_on)=vth fall=1
+meas tran switch_open2 when v(xhold.s_on)=vth fall=2
+meas tran switch_open3 when v(xhold.s_on)=vth fall=3
+meas tran switch_open4 when v(xhold.s_on)=vth fall=4
+
+* Charge from zt_hold into S while HOLD is high, from 5 ns after the switch opens to the edge
+* that ends the half
+let open2 = switch_open2 + 5n
+let open4 = switch_open4 + 5n
 meas tran charge_up integ i(vq) from=$&open2 to=$&hold_fall2
 meas tran charge_down integ i(vq) from=$&open4 to=$&hold_fall4
 let charge_fc = 1e15 * max(abs(charge_up), abs(charge_down))
 
 * the same in the two hidden halves without a return, which leaves leakage and the Co edges
-let open1 = hold_rise1 + 15n
-let open3 = hold_rise3 + 15n
+let open1 = switch_open1 + 5n
+let open3 = switch_open3 + 5n
 meas tran charge_static_down integ i(vq) from=$&open1 to=$&hold_fall1
 meas tran charge_static_up integ i(vq) from=$&open3 to=$&hold_fall3
 let charge_static_fc = 1e15 * max(abs(charge_static_up), abs(charge_static_down))
@@ -170,6 +176,8 @@ meas tran enable_rise4 when v(xhold.en)=vth rise=4
 meas tran enable_fall4 when v(xhold.en)=vth fall=4
 let return_delay_ns = 1e9 * min(enable_rise2 - hold_rise2, enable_rise4 - hold_rise4)
 let return_margin_ns = 1e9 * min(hold_fall2 - enable_fall2, hold_fall4 - enable_fall4)
+let switch_delay_ns = 1e9 * max(switch_open2 - hold_rise2, switch_open4 - hold_rise4)
+let return_after_switch_ns = 1e9 * min(enable_rise2 - switch_open2, enable_rise4 - switch_open4)
 let return_on_us = 1e6 * max(enable_fall2 - enable_rise2, enable_fall4 - enable_rise4)
 
 * block supply while HOLD is low, h2 and h3
@@ -192,6 +200,8 @@ echo "sn_excursion_mv = $&sn_excursion_mv"
 echo "charge_fc = $&charge_fc"
 echo "charge_static_fc = $&charge_static_fc"
 echo "return_delay_ns = $&return_delay_ns"
+echo "switch_delay_ns = $&switch_delay_ns"
+echo "return_after_switch_ns = $&return_after_switch_ns"
 echo "return_margin_ns = $&return_margin_ns"
 echo "return_on_us = $&return_on_us"
 echo "idle_ua = $&idle_ua"

@@ -8,25 +8,36 @@ XRfp vbp vbpf vss rhigh w=0.5u l=200u b=0
 XMFP vdda vbpf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
 
 * switch timing
-* The S switch opens on hold or its short delay and closes only when both are low, and the buffer
+* The switches open about 150 ns after HOLD rises, once the Co ramp that starts with it has carried
+* Vint well past Vmid, so that the kick of the opening cannot cross the comparator's threshold
+* again. They close within a few ns of HOLD falling. The delay is one bias unit discharging a
+* small capacitor.
+XMH1P hab hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast pull-up, no delay at the fall
+XMH1N hab hold hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMH1S hs vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit, 2 uA
+XCh hab vss cap_cmim w=10u l=10u $ 0.15 pF
+XMH2P hd0 hab vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels limit the crowbar on the slow edge
+XMH2N hd0 hab vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* The S switch opens on hd0 or its short delay and closes only when both are low, and the buffer
 * connects only when both are high, so the two never conduct together.
-XMD1P hd1 hold vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels, about 5 ns over four stages
-XMD1N hd1 hold vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD1P hd1 hd0 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels, about 5 ns over four stages
+XMD1N hd1 hd0 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD2P hd2 hd1 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD2N hd2 hd1 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD3P hd3 hd2 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD3N hd3 hd2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD4P hd hd3 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD4N hd hd3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMO1P so hold vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR: S switch on
+XMO1P so hd0 vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR: S switch on
 XMO2P s_on hd so vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO1N s_on hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO1N s_on hd0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO2N s_on hd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO3P s_onb s_on vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO3N s_onb s_on vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA1P c_onb hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NAND: buffer connected, active low
+XMA1P c_onb hd0 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NAND: buffer connected, active low
 XMA2P c_onb hd vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA1N c_onb hold am vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA1N c_onb hd0 am vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA2N am hd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA3P c_on c_onb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA3N c_on c_onb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -61,7 +72,7 @@ XMDP2 vabp vabp dp vdda sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u
 XMDP1 dp dp vdda vdda sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ M7 is 4 of these
 
 * cascode bias
-XMBC vcn vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
+XMBC vcn vbpf vdda vdda sg13_hv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ half a bias unit
 XMVC vcn vcn vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode, holds the fold nodes near 0.4 V
 
 * output stage, about 13 uA idle, over 1 mA either way with the gates at a rail
@@ -76,8 +87,8 @@ XCc2 nz2 bo cap_cmim w=26u l=26u
 XMBN bo c_on sn vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ a few hundred Ohm, small for low injection
 XMBP bo c_onb sn vdda sg13_hv_pmos w=24u l=0.45u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
-* return start delay, about 40 ns
-XRd hold hr vss rhigh w=0.5u l=80u b=0 $ about 220 kOhm
+* return start, about 40 ns after the S switch opens
+XRd hd0 hr vss rhigh w=0.5u l=80u b=0 $ about 220 kOhm
 XCd hr vss cap_cmim w=14u l=14u $ 0.3 pF
 XMR1P hrb hr vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels limit the crowbar on the slow edge
 XMR1N hrb hr vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -90,7 +101,7 @@ XMR2N hdl hrb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMOS1 xo vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit, 2 uA
 XMOS2 vt hrb xo vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOR vt hrb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds Ct empty while HOLD is low
-XCt vt vss cap_cmim w=70u l=70u $ 7.4 pF
+XCt vt vss cap_cmim w=68u l=68u $ 6.9 pF
 XMT1P tob vt vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT1N tob vt vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMT2P tmo tob vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -128,12 +139,12 @@ XCsd gd vss cap_cmim w=18u l=18u
 XMRB1 dpr vbnf vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half a bias unit, about 1 uA
 XMRD1 dpr dpr vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCrd1 dpr vdda cap_cmim w=26u l=26u $ 1 pF against the kick of the large source
-XMRU xu dpr vdda vdda sg13_hv_pmos w=300u l=1u ng=20 as=61.5p ad=57p ps=338.2u pd=307.6u $ 300 diodes
+XMRU xu dpr vdda vdda sg13_hv_pmos w=300u l=1u ng=20 as=61.5p ad=57p ps=338.2u pd=307.6u $ 300 diodes, 300 uA at ss, -40 C
 XMSU drv gu xu vdda sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ series switch, small drop at 300 uA
-XMRB2 dnr vbpf vdda vdda sg13_hv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ half a bias unit
-XMRD2 dnr dnr vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRB2 dnr vbpf vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ one bias unit
+XMRD2 dnr dnr vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCrd2 dnr vss cap_cmim w=26u l=26u
-XMRN xd dnr vss vss sg13_hv_nmos w=360u l=1u ng=20 as=73.8p ad=68.4p ps=404.2u pd=367.6u $ 360 diodes
+XMRN xd dnr vss vss sg13_hv_nmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u $ 200 diodes, about 330 uA at ss, -40 C
 XMSD drv gd xd vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * estimated wire loads
@@ -162,6 +173,9 @@ Xwl_eu_b eu_b vss cparasitic c=3f
 Xwl_f1 f1 vss cparasitic c=3f
 Xwl_f2 f2 vss cparasitic c=3f
 Xwl_hd hd vss cparasitic c=3f
+Xwl_hs hs vss cparasitic c=3f
+Xwl_hab hab vss cparasitic c=3f
+Xwl_hd0 hd0 vss cparasitic c=3f
 Xwl_hd1 hd1 vss cparasitic c=3f
 Xwl_hd2 hd2 vss cparasitic c=3f
 Xwl_hd3 hd3 vss cparasitic c=3f
