@@ -54,15 +54,15 @@ the README's results table names.
        drive line is returned to its rail. I_int is halved in both hidden halves, so they
        last about 9 us at 3.0 V and the return settles inside them.
    * - Hidden returns (zt_hold)
-     - S switch 48/144 um, 85 Ohm at 3.0 V, -40 C. Class-AB follower from S in its own loop,
+     - S switch 48/144 um (72 Ohm at 3.0 V, -40 C). Class-AB follower from S in its own loop,
        reaching the sense pin through a small transmission gate of a few hundred Ohm. Return
-       source of about 300 uA on DRV, on 50 to 60 ns after HOLD rises for a fixed 4.4 to
-       4.7 us, with soft edges
+       source of 300 uA up and 330 uA down (ss, -40 C), started some 35 to 90 ns after the S
+       switch opens and on for a one-shot of 4.2 to 4.4 us
      - The follower runs all the time, so it is settled when HOLD rises, and the series gate
-       keeps its loop stable from 0 to 420 pF on the pin. The S switch opens before the
-       follower connects and closes after it lets go. HOLD ends at a comparator edge that
+       keeps its loop stable from 0 to 420 pF on the pin. HOLD ends at a comparator edge that
        the analog side cannot predict, so the return source has a one-shot whose on-time
-       grows with VDDA, as the charge to be returned does.
+       grows with VDDA, as the charge to be returned does. The design note on the hidden
+       returns gives the sequence and the block bench's figures.
    * - Slew-limited Co drivers and comparator blanking
      - Co ramps of about 300 ns (334 ns rising, 301 ns falling at tt), blanking of 340 ns
      - The sg13_hv logic edges would otherwise kick Vint back through the hysteresis.

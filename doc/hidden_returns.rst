@@ -1,0 +1,211 @@
+Hidden returns
+==============
+
+Every channel runs four periods A B B A, so the electrode must be back at its rail twice
+without its charge reaching Cint: up during the low half of the first B, and down during the
+high half that opens the next channel. In both halves the sequencer asserts HOLD, and zt_hold
+takes the sense pin off the integrator and holds it at S's own level while the drive line is
+returned. I_int is halved while HOLD is high, so a hidden half lasts about 9 us at 3.0 V. Both
+hidden halves are alike in every channel, so their length cancels in M.
+
+Sequence
+--------
+
+The sequencer's outputs per half of a channel are listed below. The state moves on CMP's
+rising edge, so every drive is low while CMP is high. DIR is the inverse of CMP in every half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - A1h
+     - A1l
+     - B1h
+     - B1l
+     - B2h
+     - B2l
+     - A2h
+     - A2l
+   * - DRV_UP
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+   * - CO1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+   * - CO2
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - HOLD
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - electrode
+     - returns down
+     - rises
+     - falls
+     - returns up
+     - falls
+     - low
+     - low
+     - rises
+
+RET is 1 from B1 to B2 and 0 otherwise, so it is settled a whole half before each HOLD. During
+A1h the selector still connects the previous channel's electrode, and the new one is selected
+at the falling CMP edge that ends A1h, when both electrodes are at VSS. The reset state is the
+last period of the sensor channel, so the first channel after reset also opens with a hidden
+half.
+
+zt_hold
+-------
+
+zt_hold contains three parts.
+
+- The S switch (48/144 um transmission gate) joins the SNS clamp's inner node sn to the
+  integrator's S while HOLD is low.
+- A class-AB follower (a folded cascode with the integrator OTA's translinear output control)
+  runs all the time in its own loop on its output bo, and reaches sn through a small
+  transmission gate of a few hundred Ohm while HOLD is high. The follower is therefore settled
+  when HOLD rises, and the gate's resistance isolates bo from the sensor, which keeps the loop
+  stable from 0 to 420 pF on sn. The Miller zero sits near 3 MHz for the same reason.
+- The return source is a PMOS source and an NMOS sink, each behind a series switch with a soft
+  gate edge of about 0.3 us. RET picks the direction. In a scratch transient of zt_hold alone
+  with the drive line held at mid-rail, the source gives 301, 317 and 334 uA and the sink 332,
+  370 and 405 uA at slow, tt and fast.
+
+The timing inside zt_hold is fixed by the analog side alone, because HOLD ends at a comparator
+edge that nothing can predict.
+
+1. HOLD rises with the CMP edge, and I_int is halved at once.
+2. About 150 ns later, the S switch opens, and some 4 ns after that the follower connects. The
+   delay lets the Co ramp carry Vint well away from Vmid first, because the opening kicks S
+   by some 40 mV now that the sensor is off it. An earlier opening moved Vint back across Vmid
+   within the comparator's blanking.
+3. The return source starts 35 to 90 ns after the S switch has opened and runs for a one-shot
+   of 4.2 to 4.4 us. The one-shot charges a capacitor from one bias unit to an inverter
+   threshold near VDDA/2, so its length grows with VDDA, as the charge to be returned does.
+4. When HOLD falls, the return source is gated off at once (it has normally stopped some 4 us
+   earlier), the follower lets go within a few ns, and the S switch closes a few ns after that.
+
+Block bench
+-----------
+
+``benches/hold.sp`` runs zt_hold with the integrator OTA and its Cint, the drawn core's
+schematic for the pins and the transfer stage, and the level shifters for the controls. The
+sensor is the worst case of the plan: Cx = 300 pF between electrode and SNS through 100 Ohm
+pins, 100 pF of Cp1 on the electrode, 100 pF of Cp2 on SNS and Cref = 15 pF. The halves are
+timed by the bench (VDDA Co/I_int, twice that when hidden) in the order hidden without a return,
+two Co-only halves, return up, a Co-only half, hidden without a return, two Co-only halves,
+return down. The two hidden halves without a return give the static level of sn against S.
+
+The figures below are from the schematic, by ``signoff sim signoff/zaptrace.toml hold`` at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - slow
+     - tt
+     - fast
+   * - sn from its static level at the reconnection (mV)
+     - 0.5
+     - 0.0015
+     - 0.0006
+     - 0.0002
+   * - electrode from its rail at the reconnection (mV)
+     - 0.1
+     - 0.0037
+     - 0.0054
+     - 0.010
+   * - static offset of sn to S (mV)
+     - 5
+     - 0.13
+     - 0.18
+     - 0.32
+   * - sn from S during a return (mV)
+     - 300
+     - 189
+     - 139
+     - 163
+   * - S from Vmid during a hidden half (mV)
+     - 300
+     - 39
+     - 54
+     - 73
+   * - charge from zt_hold into S while HOLD is high, with a return (fC)
+     - 20
+     - 5.7
+     - 6.9
+     - 16.9
+   * - the same without a return (fC)
+     -
+     - 5.8
+     - 7.0
+     - 17.0
+   * - S switch opening after HOLD rises (ns)
+     -
+     - 153
+     - 153
+     - 156
+   * - return start after the S switch opens (ns)
+     - 20
+     - 86
+     - 58
+     - 35
+   * - return on-time (us)
+     - 4 to 4.5
+     - 4.37
+     - 4.33
+     - 4.24
+   * - return end before HOLD falls (us)
+     -
+     - 4.39
+     - 5.35
+     - 6.37
+   * - supply of zt_hold while HOLD is low (uA)
+     - 40
+     - 36.1
+     - 37.8
+     - 38.9
+   * - S switch resistance at mid-rail (Ohm)
+     - 100
+     - 72
+     - 54
+     - 52
+
+The charge into S is the same with and without a return, so it is not returned charge. It is
+leakage of the S switch's junctions on S at 125 C and the Co edge coupling through the open
+switch, both present in every hidden half. The supply includes about 3 uA for the return
+source's diodes.
+
+The follower's stability was checked outside the bench, in scratch .ac runs of zt_hold alone
+with the loop broken at the feedback input by a large inductor and 0 to 420 pF on sn. The phase
+margin is 45 to 108 degrees at tt, 49 to 84 at slow and 36 to 130 at fast, the least at the
+fast corner with 100 to 420 pF. At the slow corner the operating point of that loop-broken
+deck first settled with bo at VDDA and both output gates near VSS, and a nodeset was needed.
+The follower starts normally in every transient run so far, but a start-up check of it is
+still to be done.
