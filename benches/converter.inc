@@ -41,9 +41,10 @@ cbref dref 0 1p
 cbx dx 0 {1p + cp1}
 cp2 sns_e 0 {cp2}
 
-* Frame counter. SEL_OFF rises at the start of every offset channel, so frame1 to frame5 go high
-* at the starts of the first five frames after the release. Reset leaves the sequencer in the
-* sensor channel's last period, so the first comparator edge after the release opens a whole frame.
+* Frame counter. SEL_OFF rises at the end of the hidden half that opens every offset channel, so
+* frame1 to frame5 go high one half into each of the first five frames after the release. Reset
+* leaves the sequencer in the sensor channel's last period, so the first comparator edge after the
+* release opens a whole frame.
 Afc_in [sel_off rst_n] [sel_off_fc rst_n_fc] fc_adc
 .model fc_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 Afc_clear rst_n_fc clear_fc fc_inv

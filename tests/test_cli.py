@@ -186,3 +186,22 @@ def test_usage_error():
     result = run("frames", CASES / "frames_basic.dat")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("first,second,ppm", [
+    ("shift_before.dat", "shift_after.dat", 1e6 * cases.SHIFT),
+    ("shift_after.dat", "shift_before.dat", 1e6 * cases.SHIFT / (1 + cases.SHIFT)),
+])
+def test_shift_between_runs(first, second, ppm):
+    out = figures("shift", CASES / first, CASES / second)
+    ms = {"shift_before.dat": cases.M, "shift_after.dat": cases.M * (1 + cases.SHIFT)}
+    assert out["m_a"] == pytest.approx(ms[first], rel=1e-9)
+    assert out["m_b"] == pytest.approx(ms[second], rel=1e-9)
+    assert out["shift_ppm"] == pytest.approx(ppm, rel=1e-4)
+
+
+@pytest.mark.parametrize("second", ["frames_swap_inner.dat", "bad_truncated.dat", "missing.dat"])
+def test_shift_fails_on_a_broken_second_run(second):
+    result = run("shift", CASES / "shift_before.dat", CASES / second)
+    assert result.returncode == 1
+    assert "error" in result.stderr

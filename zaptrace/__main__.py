@@ -1,4 +1,4 @@
-"""Command line: python3 -m zaptrace {frames,ratio,lambda,cable,halves} FILE ..."""
+"""Command line: python3 -m zaptrace {frames,ratio,lambda,cable,shift,halves,switch} FILE ..."""
 
 import argparse
 import re
@@ -120,6 +120,17 @@ def command_cable(args):
     report("dm_ppm", change)
 
 
+def command_shift(args):
+    ms = []
+    for file in (args.file, args.file_b):
+        args.file = file
+        decoded, _ = read_out(args)
+        ms.append(whole_run(decoded, file)[-1].m)
+    report("m_a", ms[0])
+    report("m_b", ms[1])
+    report("shift_ppm", 1e6 * abs(ms[1] / ms[0] - 1))
+
+
 def command_halves(args):
     time, values = read_wrdata(args.file, vectors=7)
     result = periods.analyse_halves(time, *values[:7], vdda=args.vdda, vddd=args.vddd,
@@ -134,6 +145,13 @@ def command_halves(args):
     report("co_spread_high_ns", result.co_spread_high * 1e9)
     report("co_spread_low_ns", result.co_spread_low * 1e9)
     report("co_spread_ns", max(result.co_spread_high, result.co_spread_low) * 1e9)
+
+
+def command_switch(args):
+    time, values = read_wrdata(args.file, vectors=5)
+    charges = periods.switch_charges(time, *values[:5])
+    report("holds", len(charges))
+    report("s_switch_fc", max(abs(charge) for charge in charges) * 1e15)
 
 
 def parser():
@@ -192,6 +210,13 @@ def parser():
         "as in ratio.")
     command.set_defaults(run=command_cable)
 
+    command = out_command(
+        "shift", "shift of M between two runs (without and with a disturbance)",
+        frame_text + "\nEvery frame after the release in either file must decode. Prints m_a "
+        "and m_b (last\nframe of FILE and of FILE_B) and shift_ppm = 1e6 |M_b/M_a - 1|.")
+    command.add_argument("file_b", metavar="FILE_B")
+    command.set_defaults(run=command_shift)
+
     command = commands.add_parser(
         "halves", help="Vint and S extremes, Vint crossings per half, spread of Co-only halves",
         description="Everything is taken from the rising edge of RST_N on. A half runs from "
@@ -212,6 +237,19 @@ def parser():
     command.add_argument("--hysteresis-mv", type=float, default=5.0,
                          help="Vint crossing hysteresis each side of Vmid (default 5 mV)")
     command.set_defaults(run=command_halves)
+
+    command = commands.add_parser(
+        "switch", help="largest charge through the S switch during one HOLD",
+        description="Every whole HOLD pulse after VDDA has risen is integrated from the "
+        "earlier of the\nS switch opening and the return starting to the later of the switch "
+        "closing and\nthe return stopping. holds counts them, s_switch_fc is the largest "
+        "magnitude in fC.\nLevels are half of VDDA's last value.",
+        epilog="FILE is written by ngspice's wrdata with the vectors hold, s_on (high while "
+        "the S\nswitch conducts), en (high while the return runs), vdda and the switch "
+        "current in\nthis order; further vectors are ignored.",
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    command.add_argument("file")
+    command.set_defaults(run=command_switch)
     return top
 
 

@@ -333,3 +333,68 @@ def analyse_halves(time, cmp, vint, vmid, s, drv_up, sel_off, rst_n, vdda=3.3, v
     return Halves(float(vint.max()), float(vint.min()), float(np.abs(excursion).max()),
                   len(starts), float(np.min(ends - starts)), int(counts.max()),
                   int(counts.min()), high, low)
+
+
+def _edges(time, value, level, direction):
+    times, directions = crossings(time, value, level / 2, EDGE_HYSTERESIS * level)
+    return times[directions == direction]
+
+
+def _first(times, after, before=np.inf):
+    inside = times[(times > after) & (times < before)]
+    return float(inside[0]) if len(inside) else None
+
+
+def integral(time, value, start, end):
+    """Trapezoidal integral of value from start to end, ends interpolated."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside],
+                              [np.interp(end, time, value)]))
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
+
+
+def switch_charges(time, hold, switch_on, enable, vdda, current):
+    """Charge through the S switch in every whole HOLD pulse, in order.
+
+    The window opens at the earlier of the switch opening and the return
+    starting, and closes at the later of the switch closing and the return
+    stopping, so a return that overlaps a closed switch is counted. Levels
+    are half of VDDA's final value, and pulses before VDDA reaches 95 % of it
+    are ignored. A pulse cut off by the end of the record is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    vdda = np.asarray(vdda, dtype=float)
+    supply = float(vdda[-1])
+    if supply < 1.0:
+        raise WaveformError(f"VDDA ends at {supply:.3f} V")
+    ready = float(time[np.argmax(vdda >= 0.95 * supply)])
+
+    hold_rises = _edges(time, hold, supply, 1)
+    hold_falls = _edges(time, hold, supply, -1)
+    opens = _edges(time, switch_on, supply, -1)
+    closes = _edges(time, switch_on, supply, 1)
+    starts = _edges(time, enable, supply, 1)
+    stops = _edges(time, enable, supply, -1)
+
+    charges = []
+    for rise in hold_rises[hold_rises > ready]:
+        fall = _first(hold_falls, rise)
+        if fall is None:
+            break
+        where = f"the HOLD pulse at {rise * 1e6:.3f} us"
+        opened = _first(opens, rise, fall)
+        if opened is None:
+            raise WaveformError(f"the S switch does not open in {where}")
+        started = _first(starts, rise, fall)
+        if started is None:
+            raise WaveformError(f"the return does not start in {where}")
+        closed = _first(closes, fall)
+        stopped = _first(stops, started)
+        if closed is None or stopped is None:
+            break
+        charges.append(integral(time, current, min(opened, started), max(closed, stopped)))
+    if not charges:
+        raise WaveformError("no whole HOLD pulse after VDDA has risen")
+    return charges

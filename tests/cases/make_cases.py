@@ -349,6 +349,80 @@ def write_damaged():
     (HERE / "bad_odd_fields.dat").write_text("\n".join(row + " 1.0" for row in rows) + "\n")
 
 
+# In the switch cases every HOLD pulse lasts 9 us. The S switch opens 0.15 us
+# after HOLD rises and closes 5 ns after it falls, and the return runs from
+# 0.2 us to 4.5 us. Around each pulse the switch carries 1 uA of ordinary
+# sense current while it is closed, which must not count. Inside, a leak of
+# known charge flows for 2 us. A HOLD glitch during the VDDA ramp and a pulse
+# cut off by the end of the record must be left out.
+HOLD_LENGTH = 9.0
+SWITCH_OPEN = 0.15
+SWITCH_CLOSE = 0.005
+RETURN = (0.2, 4.5)
+SENSE_CURRENT = 1e-6
+LEAK_TIME = 2.0
+EDGE = 0.001
+SWITCH_STARTS = [10.0, 40.0, 70.0]
+SWITCH_END = 105.0
+
+
+def pulse_corners(corners, start, end, level):
+    corners += [(start, 0.0), (start + EDGE, level), (end, level), (end + EDGE, 0.0)]
+
+
+def switch_waveform(charges, overlap=None, stuck=None):
+    """hold, s_on, en, vdda and the switch current; charges in C, one per pulse.
+
+    overlap is the pulse whose return starts 0.1 us before the switch opens,
+    with a current of 0.5 uA for 40 ns in front of the opening instead of the
+    sense current. stuck is the pulse in which the switch never opens.
+    """
+    hold = [(0.0, 0.0)]
+    pulse_corners(hold, 0.5, 1.0, VDDA)
+    switch_on = [(0.0, 0.0), (2.0, VDDA)]
+    enable = [(0.0, 0.0)]
+    current = [(0.0, 0.0)]
+    for number, (start, charge) in enumerate(zip(SWITCH_STARTS, charges)):
+        end = start + HOLD_LENGTH
+        pulse_corners(hold, start, end, VDDA)
+        if number != stuck:
+            switch_on += [(start + SWITCH_OPEN, VDDA), (start + SWITCH_OPEN + RISE, 0.0),
+                          (end + SWITCH_CLOSE, 0.0), (end + SWITCH_CLOSE + RISE, VDDA)]
+        if number == overlap:
+            pulse_corners(enable, start + SWITCH_OPEN - 0.1, start + RETURN[1], VDDA)
+            pulse_corners(current, start + 0.06, start + 0.1, 0.5e-6)
+        else:
+            pulse_corners(enable, start + RETURN[0], start + RETURN[1], VDDA)
+            pulse_corners(current, start - 0.5, start + 0.1, SENSE_CURRENT)
+        pulse_corners(current, start + 1.0, start + 1.0 + LEAK_TIME, charge / (LEAK_TIME * US))
+        pulse_corners(current, end + 0.05, end + 0.5, SENSE_CURRENT)
+    hold += [(SWITCH_END - 5.0, 0.0), (SWITCH_END - 5.0 + EDGE, VDDA), (SWITCH_END, VDDA)]
+    switch_on.append((SWITCH_END, VDDA))
+    enable.append((SWITCH_END, 0.0))
+    current.append((SWITCH_END, 0.0))
+    vdda = [(0.0, 0.0), (2.0, VDDA), (SWITCH_END, VDDA)]
+    time, values = sample(hold, switch_on, enable, vdda, current)
+    return (time * US, *values)
+
+
+SWITCH_CASES = {
+    # name: charges per pulse (C), overlapping pulse, stuck pulse
+    "switch_worst_early.dat": ([12e-15, -4e-15, 3e-15], None, None),
+    "switch_worst_late.dat": ([3e-15, -4e-15, -15e-15], None, None),
+    "switch_overlap.dat": ([3e-15, 0.0, -2e-15], 1, None),
+    "switch_stuck.dat": ([3e-15, 1e-15, 2e-15], None, 1),
+}
+
+
+def write_switch():
+    for name, (charges, overlap, stuck) in SWITCH_CASES.items():
+        write(name, *switch_waveform(charges, overlap, stuck))
+
+
+# two runs of one frame each, the second with M higher by SHIFT
+SHIFT = 250e-6
+
+
 def main():
     write_out("frames_basic.dat", HEAD + frames(4) + TAIL)
     write_out("frames_cx0.dat", HEAD[:1] + [TOFF] + frames(4, tx=TOFF) + TAIL)
@@ -356,7 +430,10 @@ def main():
         write_out(name, broken(third))
     write_out("frames_exchanged.dat", broken(EXCHANGED))
     write_segmented()
+    write_out("shift_before.dat", HEAD + frames(1) + TAIL)
+    write_out("shift_after.dat", HEAD + frame(tx_for(M * (1 + SHIFT))) + TAIL)
     write_halves()
+    write_switch()
     write_damaged()
 
 
