@@ -6,7 +6,7 @@
 
 .control
 save v(out) v(rst_n) v(mark3) v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid) v(xdut.s) v(drv_up) v(sel_off)
-save v(xdut.hold_h) v(xdut.xhold.s_on) v(xdut.xhold.en) v(xdut.vdda)
+save v(xdut.hold_h) v(xdut.xhold.s_on) v(xdut.xhold.en) v(vdda)
 save @n.xdut.xhold.xmsn.nsg13_hv_nmos[ids] @n.xdut.xhold.xmsp.nsg13_hv_pmos[ids]
 stop when v(mark3) > 0.99
 run
@@ -17,6 +17,6 @@ wrdata halves.txt v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid) v(xdut.s) v(drv_up) v(
 
 * S switch channel current from sn to S, with the controls that time it
 let switch_current = @n.xdut.xhold.xmsn.nsg13_hv_nmos[ids] + @n.xdut.xhold.xmsp.nsg13_hv_pmos[ids]
-wrdata switch.txt v(xdut.hold_h) v(xdut.xhold.s_on) v(xdut.xhold.en) v(xdut.vdda) switch_current
+wrdata switch.txt v(xdut.hold_h) v(xdut.xhold.s_on) v(xdut.xhold.en) v(vdda) switch_current
 .endc
 .end

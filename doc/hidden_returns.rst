@@ -209,3 +209,42 @@ fast corner with 100 to 420 pF. At the slow corner the operating point of that l
 deck first settled with bo at VDDA and both output gates near VSS, and a nodeset was needed.
 The follower starts normally in every transient run so far, but a start-up check of it is
 still to be done.
+
+In the converter
+----------------
+
+The whole converter runs with the A B B A order and zt_hold in the frame bench (Cx = 10 pF,
+Cref = 15 pF, Coff = 0). The figures below are from ``signoff sim signoff/zaptrace.toml frame
+--corner tt`` on the extracted core with every other block as its schematic. The slow and
+fast corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - whole frames after the release, M within 2 %
+     - 2
+   * - M (ideal 0.666667)
+     - 0.666750
+   * - Vint, highest and lowest (V)
+     - 2.588 and 0.683
+   * - S from Vmid, largest (mV)
+     - 56
+   * - comparator edges in one half
+     - 1
+   * - spread of the Co-only halves between channels (ns)
+     - 0.26 high, 2.68 low
+   * - largest charge through the S switch during one HOLD, s_switch_fc (fC)
+     - 12.0
+
+The hidden halves last 9.03 us (high) and 9.28 us (low) in every channel. The charge through the
+S switch is integrated from its channel current, from the earlier of the switch opening and the
+return starting to the later of the switch closing and the return stopping, so a return that
+overlaps a closed switch is counted. It is 9.7 fC in every opening half and 11.8 to 12.0 fC in
+every return up, alike in all three channels.
+
+The interference bench runs two frames at Cx = 100 pF, one without and one with a pickup current
+into SNS that ramps at 3.1 uA/s through zero near the middle of the frame. At tt
+(``signoff sim signoff/zaptrace.toml interference --corner tt``) M moves by 4.1 ppm.
+
