@@ -129,9 +129,12 @@ Second round
      - The chop order + - + - leaves about 120 ppm of a 50 Hz pickup of 10 nA at 100 pF, where
        + - - + leaves about 5 ns a cycle.
      - moderate
-     - Not fixed yet. + - - + needs the hidden returns (zt_hold, HOLD and RET from the
-       sequencer). I_int can already be halved by HOLD in zt_ota; the rest is not built.
-     - open: listed in ``signoff/pending`` (chop_order, interference)
+     - + - - + restored. The sequencer runs A B B A and asserts HOLD in the low half of the
+       first B and in the high half that opens each channel. zt_hold then cuts SNS off from
+       S, holds it at S's level with a class-AB follower and returns the drive line to its
+       rail.
+     - the sequencer's reset test and cosimulation smoke test, the hold bench, the
+       interference bench
 
 Third round
 -----------
@@ -157,12 +160,18 @@ Third round
      - At 3.0 V with 300 pF, 100 pF of cable and a large Cp2, the hidden return and the hold
        buffer are still 7 to 10 mV off at the reconnection: M about 3 to 4 % low.
      - serious
-     - The plan's fix (I_int halved in hidden halves, a 300 uA return in the first half of the
-       hidden half, the settling targets) is not built yet, apart from the halving in zt_ota.
-     - open: listed in ``signoff/pending`` (chop_order)
+     - I_int is halved while HOLD is high, so a hidden half lasts about 9 us. The return source
+       gives about 300 uA up and 330 uA down and stops after a one-shot of about 4.3 us. In the
+       hold bench (schematic, 300 pF, 100 pF of cable, 100 pF of Cp2) the sense pin is within
+       0.002 mV of its static level and the electrode within 0.01 mV of its rail at the
+       reconnection, at every corner.
+     - hold bench at every corner; the interference bench
    * - R3.3
      - Nothing orders the return source after the S switch; 0.5 ns of overlap leaks a
        channel-dependent 0.18 pC into Cint at 2 pF.
      - serious
-     - Break before make at both ends of HOLD, to be built with zt_hold.
-     - open: listed in ``signoff/pending`` (chop_order)
+     - zt_hold opens the S switch about 150 ns after HOLD rises and starts the return 35 to
+       90 ns later. When HOLD falls the return is gated off at once, and the S switch closes
+       a few ns after the follower has let go.
+     - hold bench (return start after the switch opens); frame prints s_switch_fc, the
+       largest charge through the S switch during one HOLD

@@ -58,10 +58,23 @@ the README's results table names.
        Its output current source sat on the filtered bias line and coupled each Vint step into
        the bias of the pair and the I_int replicas, which kept a memory of the previous half.
    * - Chop order
-     - + - + - (A B A B)
-     - With the sense pin fixed, two like transfers in a row need an edge hidden from S.
-       That needs a buffer on the sense pin, which is not built yet. This is an open item
-       of the design review (second round, case 3).
+     - + - - + (A B B A) in every channel, with two hidden returns per channel: up in the
+       low half of the first B, down in the high half that opens the next channel
+     - + - - + cancels a linearly drifting pickup on SNS, which + - + - leaves. Two like
+       transfers in a row need the electrode back at its rail without its charge reaching
+       Cint, so during HOLD the sense pin is cut off from S and held at S's level, and the
+       drive line is returned to its rail. I_int is halved in both hidden halves, so they
+       last about 9 us at 3.0 V and the return settles inside them.
+   * - Hidden returns (zt_hold)
+     - S switch 48/144 um (72 Ohm at 3.0 V, -40 C). Class-AB follower from S in its own loop,
+       reaching the sense pin through a small transmission gate of a few hundred Ohm. Return
+       source of 300 uA up and 330 uA down (ss, -40 C), started some 35 to 90 ns after the S
+       switch opens and on for a one-shot of 4.2 to 4.4 us
+     - The follower runs all the time, so it is settled when HOLD rises, and the series gate
+       keeps its loop stable from 0 to 420 pF on the pin. HOLD ends at a comparator edge that
+       the analog side cannot predict, so the return source has a one-shot whose on-time
+       grows with VDDA, as the charge to be returned does. The design note on the hidden
+       returns gives the sequence and the block bench's figures.
    * - Comparator reference on the quiet side
      - Vmid drives the first-stage input device on the diode side, Vint the one on the output
        side; the output buffer takes the latch's other node
