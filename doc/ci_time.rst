@@ -78,8 +78,13 @@ reltol 1e-3, gear xtrtol=7, trap with xtrtol=2) stopped at the first comparator 
 the reset, at 34 us. The step that reaches the decision after a long quiet stretch at the 1 us
 maximum step is rejected and cut to the minimum. A 20 fF load on the comparator's second stage
 gets that first decision through, but the run then stops at the end of blanking, so the
-comparator needs a decision that survives long steps before the tolerances can be eased. We
-kept gear with reltol 1e-4.
+comparator needs a decision that survives long steps before the tolerances can be eased.
+
+The stops turned out to be a NaN in the solution rather than a hard decision, and they come at
+the slow corner with every setting we tried except backward Euler (doc/slow_corner_nan.rst), so
+no setting buys robustness there. CI now uses trap with reltol 1e-4 and a maximum step of 1 us,
+which takes about a quarter fewer points than gear and stayed within 15 ppm of M against its
+halved-tolerance run.
 
 The benches now hold RST_N until 60 us, start decoding at the release, and stop on a frame
 counter (bench logic on SEL_OFF) once their last frame has closed. The sequencer resets into

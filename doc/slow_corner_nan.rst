@@ -1,0 +1,84 @@
+Slow-corner simulator stops
+===========================
+
+At the slow corner (ss, 3.0 V, -40 C, wcs passives) the whole-converter runs stop with
+"Timestep too small" at a time that moves with every change of setting or circuit. In CI's whole
+run on 33101da the cable run stopped at 48 us, the ratio run at 2 pF at 82 us and the frame run
+at 478 us, all with gear and reltol 1e-4. The typical and fast corners never stopped in that run
+(30 transient runs).
+
+What we found
+-------------
+
+The step is cut by 8 over and over down to the minimum, which is the path taken when the Newton
+iteration fails, not the truncation-error path. With ``set ngdebug`` the log shows why:
+"non-convergence, node vdda is nan". The solution turns NaN inside one iteration, and every later
+attempt at a shorter step fails in the same way, so the run cannot recover. The OSDI devices do
+not report a trouble instance, which is why ngspice prints "cause unrecorded".
+
+The runs below were made outside CI from the slow-corner cable deck of that whole run (the
+extracted core, the sequencer through d_cosim), each with one change. The first column says
+where the run stopped, or how far it went without a stop. The rows from the KLU run down were
+made on a reduced copy that stops within 30 us (``xtrtol=7``, and for most of them the sequencer
+replaced by XSPICE gates and the kit resistors by ideal ones), so each shows only whether one
+change removes the stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24
+
+   * - Setting or change
+     - Result
+   * - gear, maxstep 1 us (as in CI)
+     - stop at 48.4 us
+   * - gear with ``itl4=100``
+     - stop at 48.4 us
+   * - gear with ``gmin=1e-10``
+     - same stop, to the last digit
+   * - gear with ``xtrtol=7``
+     - stop at 38.1 us
+   * - gear, maxstep 0.25 us
+     - through 120 us
+   * - gear with ``cshunt=1e-16``
+     - through 120 us
+   * - trap, maxstep 1 us
+     - through 120 us
+   * - trap, maxstep 0.25 us
+     - stop at 38.5 us
+   * - trap, maxstep 0.25 us, ``rshunt=1e12``
+     - through 70 us; a whole frame run stopped at 38 us
+   * - gear, ``xtrtol=7``, KLU in place of Sparse
+     - stop at 28.6 us
+   * - gear, ``xtrtol=7``, ``maxord=1`` (backward Euler)
+     - through 150 us of the frame deck, with about three times the points
+   * - sequencer replaced by XSPICE gates (DIR = not CMP, reset levels)
+     - still stops
+   * - kit resistors replaced by ideal ones
+     - still stops
+   * - schematic core in place of the extracted one
+     - still stops
+   * - kit buffers and thin-oxide devices removed
+     - still stops
+   * - MOS gate capacitors replaced by MIM capacitors
+     - still stops
+   * - the comparator's hysteresis cascode or its second-stage cascode removed
+     - still stops
+   * - the start-up bypass of the OTA removed
+     - through 70 us once, with ``xtrtol=7``
+   * - ss models at 27 C
+     - still stops
+
+Whole runs with trapezoidal integration at the slow corner: the ratio run at 2 pF went through
+(M error 0.005 %, 30.6 min on a loaded machine), the frame run stopped at 193 us and the cable run
+at 132 us.
+
+Most stops fall in the comparator's approach to a decision, with the first stage's output
+moving slowly, and the reset phase has a decision every 5 us, which is why so many come early.
+gmin does not reach the OSDI devices at all. At the slow corner the matrix factorisation took
+64 % of a run's time (6.6 ms an iteration, against 0.4 ms at tt), which points at very small
+pivots. Neither an added shunt conductance nor KLU removed the stop, so the source of the NaN is
+still open. Only backward Euler got through every case that was tried, and it is too slow for CI.
+
+Until the source is found, the slow-corner rows of the transient benches stand in the pending
+list, and CI uses trapezoidal integration, which costs about a quarter fewer time points than gear
+(doc/ci_time.rst).
