@@ -82,9 +82,15 @@ comparator needs a decision that survives long steps before the tolerances can b
 
 The stops turned out to be a NaN in the solution rather than a hard decision, and they come at
 the slow corner with every setting we tried except backward Euler (doc/slow_corner_nan.rst), so
-no setting buys robustness there. CI now uses trap with reltol 1e-4 and a maximum step of 1 us,
-which takes about a quarter fewer points than gear and stayed within 15 ppm of M against its
-halved-tolerance run.
+no setting buys robustness there. Trapezoidal integration takes about a quarter fewer points
+than gear, but outside CI it also stopped at the fast corner (ratio at 100 pF, 772 us) and at the
+slow corner (frame at 193 us, cable at 132 us), so we kept gear with reltol 1e-4.
+
+The slow corner cost two to three times as much as tt because Sparse spent most of each run
+refactoring: a whole ratio run at 2 pF (trap) spent 1175 s of 1834 s in the factorisation,
+6.6 ms an iteration against 0.4 ms at tt. With KLU (``.option klu``) 150 us of the slow frame deck
+took 248 s, 21 s of it in the factorisation, about what 150 us of the ratio deck costs at tt
+with Sparse (246 s). At tt the two solvers cost the same. CI now uses gear, reltol 1e-4 and KLU.
 
 The benches now hold RST_N until 60 us, start decoding at the release, and stop on a frame
 counter (bench logic on SEL_OFF) once their last frame has closed. The sequencer resets into

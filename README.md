@@ -9,8 +9,9 @@ Cx/Cref. The front end follows "Features and Design Constraints for an Optimized
 for Capacitive Sensors With a Wide Dynamic Range" (Heidary and Meijer), Sections II and III and
 Appendix A.
 
-This is the first cut: every block is transistors and the whole converter runs at the typical
-corner with its sequencer in the loop. zt_core is drawn, and the other blocks are schematics.
+Every block is transistors, zt_core is drawn and every transistor row simulates it as extracted
+from its layout (capacitance only), and the sequencer runs in the loop through d_cosim. Each
+channel runs the chop order A B B A with hidden returns through zt_hold.
 
 ## Block diagram
 
@@ -34,39 +35,37 @@ corner with its sequencer in the loop. zt_core is drawn, and the other blocks ar
 
 zt_core (selector, four clamps, transfer stage) is drawn by `layout/zt_core.py` and signed off
 on its own by `signoff/zt_core.toml`; `doc/zt_core_layout.rst` describes the drawing and its
-results. The analog top zaptrace_cap holds zt_core, zt_ota, zt_comp, zt_bias and zt_levelshift.
+results. The analog top zaptrace_cap holds zt_core, zt_hold, zt_ota, zt_comp, zt_bias and zt_levelshift.
 
 ## Results
 
-Every figure below is from the schematic (these rows do not simulate the drawn core yet) and comes
-from one whole run of `.ci/run` on a clean clone (`signoff run signoff/zaptrace.toml` on commit
-01a27c8, whose circuits, benches and configuration are those of this release; corners tt: 3.3 V,
-27 C; slow: ss, 3.0 V, -40 C, res and cap wcs; fast: ff, 3.6 V, 125 C, res and cap bcs). That run
-took 68 minutes on 8 cores and ended SIGNOFF FAIL, because the slow-corner ratio miss was not listed
-yet. Every row that it missed now stands in `signoff/pending` with its reason, which makes the
-verdict of the same figures SIGNOFF OPEN.
+The figures below come from CI's whole run on commit 33101da (`.ci/run` on a clean clone, 128
+minutes on 8 cores, SIGNOFF FAIL), which had the class-AB OTA, the soft-start transfer stage and
+the extracted core but still the chop order A B A B. Corners are tt (3.3 V, 27 C), slow (ss,
+3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). All of them simulate the
+extracted zt_core with every other block as its schematic.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function (frames decoded, M within 2 %) | at least 2 | 3 | 3 | 3 | met |
-| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.30, 0.03, 0.39 % | 0.10, 0.04 %, none at 100 pF | 0.22, 0.03, 0.13 % | missed at slow, 100 pF |
-| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.45 % | | | met |
-| lambda, 5+5 and 75+75 pF | within 200 ppm | +964 ppm, none at 75 pF | +917 ppm, none at 75 pF | +444 ppm, none at 75 pF | missed |
-| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.026 % | 0.032 % | 0.052 % | met |
-| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | 66.4 deg | 65.2 deg | 68.2 deg | met |
-| OTA phase margin, C_S 8 to 320 pF | at least 45 deg | 60.0 deg | 61.3 deg | 58.8 deg | met |
-| jitter over a chopper cycle at 10 pF (estimate from .noise) | at most 50 ppm | 25.7 ppm | 22.7 ppm | 30.8 ppm | met |
-| supply current at tt | at most 400 uA | 131 uA | | | met |
+| function (frames decoded, M within 2 %) | at least 2 | 2 | no value | 2 | slow stops (pending) |
+| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.015, 0.005, 0.014 % | no value at 2 and 10 pF | 0.034, 0.008, 0.015 % | slow stops (pending) |
+| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.016 % | | | met |
+| lambda, 5+5 and 75+75 pF | within 200 ppm | -223 to +1328 ppm over the six points | | worst +1328 ppm at 75+75 pF | missed (pending) |
+| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | met | no value | met | slow stops (pending) |
+| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | | worst 56.5 deg | | met |
+| OTA phase margin | at least 45 deg | | | worst 59.0 deg | met |
+| jitter over a chopper cycle at 10 pF | at most 50 ppm | 27.0 to 38.9 ppm over the corners | | | met |
+| supply current at tt | at most 400 uA | 155.5 uA | | | met |
 | reset test of the sequencer (Icarus) | 0 unknown outputs | 0 | | | met |
 | model period, logic bench, OpenROAD flow | | | | | not built yet |
 
-"None" means that the run gave no value. At the slow corner with 100 pF, OUT repeats
-intervals of 162, 20, 122 and 429 us where 20, 20, 122 and about 630 us are expected: the
-sensor channel ends a period early and its last transfer spills into the offset channel, so
-the decoder finds no valid frame. An outside-CI run at 300 pF showed the same pattern and
-traced it to extra comparator toggles during the falling transfers; at this point the cause
-has not been traced yet. The runs at the lightest and heaviest loads and at the points that the
-design review named are in `doc/first_cut_runs.rst`.
+"No value" means that ngspice stopped with "timestep too small" because the solution turned NaN,
+which `doc/slow_corner_nan.rst` traces as far as it goes. With the hidden returns (A B B A) the
+frame bench at tt gave M = 0.666750 for Cx/Cref = 0.666667 (+125 ppm), a change of M of -24 ppm
+between its two frames, one comparator edge in every half and at most 12.0 fC through the S
+switch during a HOLD; the interference bench at tt gave a shift of 4.15 ppm (limit 20 ppm). Both
+are single `signoff sim` runs on the extracted core before this release. `signoff/pending` lists
+every row that is not met and every part that is not built yet.
 
 ## Tools
 
@@ -97,7 +96,7 @@ sizing scripts with `make sizing`; the core's GDS with `make layout`, which `mak
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: zt_clamp, zt_selector, zt_xfer, zt_core, zt_ota, zt_comp, zt_bias, zt_levelshift, zaptrace_cap |
+| cells/ | one SPICE subcircuit a file: zt_clamp, zt_selector, zt_xfer, zt_core, zt_hold, zt_ota, zt_comp, zt_bias, zt_levelshift, zaptrace_cap |
 | rtl/ | the sequencer, its d_cosim wrapper and its reset testbench |
 | benches/ | ngspice decks of the sign-off benches and the digital side that every transient bench uses |
 | signoff/ | the sign-off configurations (zaptrace, zt_core), the locked limits and the pending list |
