@@ -68,17 +68,24 @@ change removes the stop.
    * - ss models at 27 C
      - still stops
 
-Whole runs with trapezoidal integration at the slow corner: the ratio run at 2 pF went through
-(M error 0.005 %, 30.6 min on a loaded machine), the frame run stopped at 193 us and the cable run
-at 132 us.
+Whole runs outside CI: with trapezoidal integration at the slow corner the ratio run at 2 pF went
+through (M error 0.005 %, 30.6 min on a loaded machine), the frame run stopped at 193 us and the
+cable run at 132 us. Trapezoidal integration also stopped at the fast corner, in the ratio run at
+100 pF (772 us) and in the frame run with the hidden returns (93 us), where gear had never
+stopped. With gear and KLU, whole runs of the ratio deck at fast 100 pF and at tt 2 pF (mismatch
+sample 3) went through.
 
 Most stops fall in the comparator's approach to a decision, with the first stage's output
 moving slowly, and the reset phase has a decision every 5 us, which is why so many come early.
-gmin does not reach the OSDI devices at all. At the slow corner the matrix factorisation took
-64 % of a run's time (6.6 ms an iteration, against 0.4 ms at tt), which points at very small
+A larger gmin left the stop where it was, to the last digit. At the slow corner the matrix
+factorisation took 64 % of a run's time (6.6 ms an iteration, against 0.4 ms at tt), which points at very small
 pivots. Neither an added shunt conductance nor KLU removed the stop, so the source of the NaN is
-still open. Only backward Euler got through every case that was tried, and it is too slow for CI.
+still open. We read ngspice's OSDI load routine for a lead: gmin reaches the compiled
+models only through ``$simparam("gmin")``, and their limiting takes the previous Newton iterate
+as its reference. If one iterate turns NaN, every shorter retry may start its limiting from that
+NaN, which would explain why no retry succeeds. This has not been tested yet.
+Only backward Euler got through every case that was tried, and it is too slow for CI.
 
 Until the source is found, the slow-corner rows of the transient benches stand in the pending
-list, and CI uses trapezoidal integration, which costs about a quarter fewer time points than gear
+list. CI keeps gear and runs with KLU, which brings the slow corner's cost down to that of tt
 (doc/ci_time.rst).
