@@ -28,6 +28,15 @@ Whole runs
      - 8 cores, shared with one helper's two simulations; SIGNOFF FAIL: at the slow corner the
        frame, the ratio at 2 pF and the cable runs stopped with "timestep too small" (48 us to
        478 us), and the run is past CI's 120-minute limit
+   * - hidden returns, gear with KLU, ``.ci/run`` on a clean clone of commit 763278f
+     - not finished
+     - not finished
+     - 8 cores, machine otherwise idle. Recorded 30 minutes into the sign-off: each whole
+       transient run at tt and fast took 25 to 26 minutes with eight in parallel (frame, and the
+       ratio at 2, 10 and 100 pF), against about 15 minutes for the same runs before the hidden
+       returns. The slow ratio run at 10 pF went through in 28 minutes with KLU; those at 2 and
+       100 pF stopped with the NaN of doc/slow_corner_nan.rst. At that rate the 24 ratio runs
+       alone take over 600 CPU-minutes, so this run is past CI's 120-minute limit as well.
 
 Where the time goes
 -------------------
