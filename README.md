@@ -64,7 +64,9 @@ which `doc/slow_corner_nan.rst` traces as far as it goes. With the hidden return
 frame bench at tt gave M = 0.666750 for Cx/Cref = 0.666667 (+125 ppm), a change of M of -24 ppm
 between its two frames, one comparator edge in every half and at most 12.0 fC through the S
 switch during a HOLD; the interference bench at tt gave a shift of 4.15 ppm (limit 20 ppm). Both
-are single `signoff sim` runs on the extracted core before this release. `signoff/pending` lists
+are single `signoff sim` runs on the extracted core before this release. The same frame bench at
+the fast corner gave M = 0.6668, one comparator edge in every half and at most 18.1 fC through the
+S switch. `signoff/pending` lists
 every row that is not met and every part that is not built yet.
 
 ## Tools
