@@ -68,7 +68,8 @@ are single `signoff sim` runs on the extracted core before this release. The sam
 the fast corner gave M = 0.6668, one comparator edge in every half and at most 18.1 fC through the
 S switch. In the whole run on commit 763278f (hidden returns, gear with KLU; it had not finished
 when this was written) the frame bench decoded two frames at all three corners, the ratio error
-was 0.033, 0.012 and 0.373 % at tt for 2, 10 and 100 pF and 0.011 % at slow for 10 pF, and the
+was 0.033, 0.012 and 0.373 % at tt and 0.072, 0.019 and 0.425 % at fast for 2, 10 and 100 pF,
+and 0.011 % at slow for 10 pF, and the
 slow runs at 2 and 100 pF stopped with the NaN. `signoff/pending` lists
 every row that is not met and every part that is not built yet.
 
