@@ -1,4 +1,4 @@
-* zt_digital: the sequencer through d_cosim, with kit buffers on its pins
+* zt_digital: the sequencer through d_cosim, with kit buffers on its inputs
 .param vddd=1.2
 
 .subckt zt_digital vddd vss rst_n cmp_d out sel_off sel_ref sel_x drv_up co1 co2 dir hold ret
@@ -18,20 +18,11 @@ Aseq [rst_n_dig cmp_dig] [out_dig sel_off_dig sel_ref_dig sel_x_dig drv_up_dig c
 .model zt_sequencer_model d_cosim simulation="$ROOT/build/cosim/zt_sequencer.so"
 
 * bridges out
+* The bridges drive the level shifters' inputs directly with 1 ns ramps, as the sequencer's own
+* output cells would. Ten kit buffers here added about a tenth to the cost of every time point
+* and changed no figure that they were meant to show.
 Aout [out_dig sel_off_dig sel_ref_dig sel_x_dig drv_up_dig co1_dig co2_dig dir_dig hold_dig ret_dig]
-+ [%vd(out_dac vss) %vd(sel_off_dac vss) %vd(sel_ref_dac vss) %vd(sel_x_dac vss) %vd(drv_up_dac vss)
-+ %vd(co1_dac vss) %vd(co2_dac vss) %vd(dir_dac vss) %vd(hold_dac vss) %vd(ret_dac vss)] zt_dac
-.model zt_dac dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
-
-* output buffers
-Xout out out_dac vddd vss sg13g2_buf_1
-Xsel_off sel_off sel_off_dac vddd vss sg13g2_buf_1
-Xsel_ref sel_ref sel_ref_dac vddd vss sg13g2_buf_1
-Xsel_x sel_x sel_x_dac vddd vss sg13g2_buf_1
-Xdrv_up drv_up drv_up_dac vddd vss sg13g2_buf_1
-Xco1 co1 co1_dac vddd vss sg13g2_buf_1
-Xco2 co2 co2_dac vddd vss sg13g2_buf_1
-Xdir dir dir_dac vddd vss sg13g2_buf_1
-Xhold hold hold_dac vddd vss sg13g2_buf_1
-Xret ret ret_dac vddd vss sg13g2_buf_1
++ [%vd(out vss) %vd(sel_off vss) %vd(sel_ref vss) %vd(sel_x vss) %vd(drv_up vss)
++ %vd(co1 vss) %vd(co2 vss) %vd(dir vss) %vd(hold vss) %vd(ret vss)] zt_dac
+.model zt_dac dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
 .ends zt_digital

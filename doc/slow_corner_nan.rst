@@ -86,6 +86,53 @@ as its reference. If one iterate turns NaN, every shorter retry may start its li
 NaN, which would explain why no retry succeeds. This has not been tested yet.
 Only backward Euler got through every case that was tried, and it is too slow for CI.
 
+The lead, read and tested
+-------------------------
+
+We read ngspice's transient loop and Newton iteration (DCtran and NIiter) and its OSDI load
+routine. After a failed Newton iteration DCtran only shortens the step; it does not put the last
+accepted solution back into the vector of the previous iterate. The built-in device models take
+their starting point for a new step from the stored state of the last accepted point, but an
+OSDI model evaluates itself at that vector of the previous iterate, always. So once one iterate
+holds a NaN, every retry at a shorter step evaluates the compiled models at that NaN, fails the
+same way, and the step is cut down to the minimum. That matches every stop above.
+
+What makes the first NaN was narrowed with a fast reproducer: 200 us of the ratio deck (10 pF,
+the extracted core, the sequencer through d_cosim) at the slow corner with chgtol 1e-13 and
+abstol 1e-10 on top of the CI setting. It stops at 7.9 us, in under a minute. The kit's PSP103
+model cards set three current terms that are negligible for thick-oxide devices at these
+voltages: gate tunnelling (swigate), impact ionisation (swimpact) and, on the PMOS, GIDL
+(swgidl). On copies of the model cards outside the project, each run once:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24
+
+   * - Change to a copy of the kit's model cards
+     - Result
+   * - none
+     - stop at 7.9 us (NaN, ``set ngdebug``)
+   * - impact ionisation off
+     - stop at 8.3 us
+   * - gate current off
+     - stop at 34.9 us
+   * - GIDL off
+     - stop at 1.3 us
+   * - all three off
+     - through 200 us
+   * - gear, reltol 3e-4, slow corner: none / impact ionisation off
+     - stop at 72.8 us / through 200 us
+   * - gear, reltol 3e-4, tt: none / impact ionisation off
+     - stop at 51.6 us / through 95 us
+
+With all three terms off the loose setting runs where the kit's cards stop, which points at
+these terms' formulae (a square root, a power or a division that meets an exact zero on some
+iterate) as the source of the NaN, and at the OSDI retry as the reason it is fatal. One term
+alone is not the whole cause. Neither can be mended in the project: the kit's model cards and the
+simulator are used as installed, so every figure is still made with the kit's cards, and the
+copies above were only a diagnosis. A MOS capacitor driven through accumulation on its own
+(ss, -40 C) gave no NaN.
+
 Until the source is found, the slow-corner rows of the transient benches stand in the pending
 list. CI keeps gear and runs with KLU, which brings the slow corner's cost down to that of tt
 (doc/ci_time.rst).
