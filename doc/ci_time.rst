@@ -107,3 +107,70 @@ the sensor channel's last period, so the first frame after the release is whole;
 change 22 % of a ratio run's points fell in a cut frame and 30 % before the release. The
 ratio bench at 10 pF went from 19 min 14 s to 13 min 1 s of wall time at tt (single runs on a
 shared machine).
+
+With the hidden returns
+-----------------------
+
+The hidden returns put HOLD, RET and their level shifters, the hold buffer and the halved I_int
+into every comparator edge. A whole ratio run at 10 pF (tt, gear, reltol 1e-4, KLU, xtrtol 1)
+made 61.8k accepted time points over 678 us, 22 min of wall time with six runs in parallel
+(``signoff sim`` on 71ac9c3, mismatch samples included). Binned from its own output, 5.2k points
+fall before the release at 60 us (3.4k of them in the first 10 us, the supply ramp and the bias
+start-up) and the rest in the two frames: about 1000 points at each comparator edge and about 40
+in the quiet part of each half. A 95 us cut of the same deck, with every node saved, put 400 to
+570 points of an edge in the 10 ns after it, at steps of 3 to 20 ps, where DIR, HOLD and their
+level shifters, the I_int steering gates and the class-AB output all move. The device
+evaluations take 85 % of the time (3.7 ms an iteration, about 440 PSP instances, each with its
+own internal nodes).
+
+Cuts that were measured on that 95 us cut (tt, each run once, outside CI):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Setting or change
+     - Accepted
+     - Seconds
+     - Result
+   * - CI setting on 71ac9c3 (gear, reltol 1e-4, KLU)
+     - 7545
+     - 172
+     - through
+   * - ``itl4=40`` or ``trtol=30``
+     - 7545
+     - 177
+     - no change at all; ngspice uses xtrtol in place of trtol with XSPICE devices
+   * - dac_bridge ramps of 5 ns
+     - 7530
+     - 177
+     - through
+   * - ``set xtrtol=2``
+     - 6038
+     - 133
+     - through
+   * - ``set xtrtol=2``, the ten kit output buffers of the bench's digital side removed
+     - 5982
+     - 118
+     - through (kept)
+   * - ``set xtrtol=4`` or ``7``
+     - 763, 1327
+     - 26, 41
+     - stop at 1.1 us and 5.3 us (the NaN of doc/slow_corner_nan.rst)
+   * - reltol 2e-4
+     - 6038
+     - 128
+     - through
+   * - reltol 3e-4
+     - 3068
+     - 89
+     - stop at 51.6 us
+
+The kept change was checked on whole ratio runs (``signoff sim``, extracted core, one run each,
+six in parallel) against the figures of the setting before it, whose truncation tolerance is half
+as large: at 10 pF and tt the error went from 0.012489 % to 0.01246 % and the change of M between
+the frames from -23.4 to -23.1 ppm; at 100 pF the error was 0.3726 % at tt and 0.42542 % at fast,
+against 0.373 % and 0.425 % in the whole run on 763278f (given there to three digits). No figure
+moved by more than 5 ppm, far below a tenth of any limit. Each of these runs took 13.5 to 15.6
+minutes of wall time, against 22 minutes before. At the slow corner the ratio run at 10 pF stopped
+at 149 us with the NaN.

@@ -85,7 +85,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 ## Use
 
 Run the whole converter at the typical corner (Cx 10 pF, Cref 15 pF, Coff 0). It builds the
-sequencer's library, simulates a start-up and three frames, and prints M and the frame intervals:
+sequencer's library, simulates a start-up and two whole frames, and prints M and the frame
+intervals:
 
     make demo
 
