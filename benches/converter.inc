@@ -12,7 +12,10 @@
 .param cframe={coff + cref + 3*(6p + 2p)}
 
 * supplies and bench inputs
-vdda vdda_src 0 pwl(0 0 {tramp} {vdd})
+* VDDD comes up first and VDDA over the next tramp, so that no logic level is decided while VDDD
+* is half up: with both ramps together, runs at tt stopped near VDDD = 0.6 V with the NaN of
+* doc/slow_corner_nan.rst.
+vdda vdda_src 0 pwl(0 0 {tramp} 0 {2*tramp} {vdd})
 rvdda vdda_src vdda 0.5
 vddd vddd_src 0 pwl(0 0 {tramp} {vddd})
 rvddd vddd_src vddd 0.5

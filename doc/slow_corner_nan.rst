@@ -125,6 +125,15 @@ voltages: gate tunnelling (swigate), impact ionisation (swimpact) and, on the PM
    * - gear, reltol 3e-4, tt: none / impact ionisation off
      - stop at 51.6 us / through 95 us
 
+The same NaN also stops runs at tt whenever a setting or a small change of the netlist happens to
+put an iterate on it. With ``set xtrtol=2`` (the CI setting from 2e1af7a on) a 95 us cut of the
+ratio deck at tt went through with the sequencer's outputs driven by the bridges alone or through
+3 kOhm with 300 ps or 1 ns ramps, and stopped at 1.13 us, during the supply ramp, with 100 ps
+ramps through 2 or 3 kOhm; ``set xtrtol=4`` and ``7`` stopped at 1.1 and 5.3 us. A stop repeats
+to the last digit when the same deck is run again here (the slow reproducer twice at 7.92515 us,
+the tt one twice at 5.42717 us), so a given netlist and setting either runs or stops; any change
+to the netlist draws again.
+
 With all three terms off the loose setting runs where the kit's cards stop, which points at
 these terms' formulae (a square root, a power or a division that meets an exact zero on some
 iterate) as the source of the NaN, and at the OSDI retry as the reason it is fatal. One term
