@@ -38,6 +38,22 @@ Whole runs
        100 pF stopped with the NaN of doc/slow_corner_nan.rst. At that rate the 24 ratio runs
        alone take over 600 CPU-minutes, so this run is past CI's 120-minute limit as well.
 
+   * - xtrtol 2, the sequencer's outputs through 3 kOhm, VDDD before VDDA, ``.ci/run`` on a
+       clean clone of commit c230cd2
+     - 102 min
+     - 650 CPU-min
+     - 8 cores, shared for about 40 minutes with one or two outside runs (the crossings, the hold
+       bench from a ramp, a frame at 100 pF). SIGNOFF FAIL, only because the slow frame run's
+       stop and the interference row were not yet in the pending list; every failure is listed
+       since. The runs that went through took 18 to 31 minutes; every whole-converter run at the
+       slow corner stopped with the NaN (1 to 20 minutes). The runs started in the order of the
+       benches, so the lambda runs (28 to 31 minutes where they went through) started an hour
+       in and set the end; the benches are now listed longest first, which is not measured in
+       a whole run yet.
+       Two earlier whole runs were stopped part way: the one on 2e1af7a for the change to the
+       sequencer's output drive, and the one on 04937c7 when its tt runs at 2 pF (nominal and
+       one sample) stopped during the supply ramp, which led to the sequenced supplies.
+
 Where the time goes
 -------------------
 

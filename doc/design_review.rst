@@ -134,7 +134,8 @@ Second round
        S, holds it at S's level with a class-AB follower and returns the drive line to its
        rail.
      - the sequencer's reset test and cosimulation smoke test, the hold bench, the
-       interference bench
+       interference bench and its own row (at most 20 ppm at tt): 4.15 ppm in a single run on
+       the first A B B A netlist, 29.5 ppm in CI's whole run on c230cd2, so still open (pending)
 
 Third round
 -----------

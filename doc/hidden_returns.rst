@@ -248,3 +248,63 @@ The interference bench runs two frames at Cx = 100 pF, one without and one with 
 into SNS that ramps at 3.1 uA/s through zero near the middle of the frame. At tt
 (``signoff sim signoff/zaptrace.toml interference --corner tt``) M moves by 4.1 ppm.
 
+
+Open: the gain error that grows with Cx
+---------------------------------------
+
+With the hidden returns the ratio error at 100 pF rose from 0.014 % (A B A B, whole run on
+33101da) to 0.373 % at tt and 0.425 % at fast (whole runs on 763278f and c230cd2), while it
+stayed near 0.01 to 0.03 % at 2 and 10 pF. A lead, from the frame run at tt in CI's whole run on
+c230cd2 (Cx 10 pF, extracted core, S and the S switch's gates saved): S is not at the same level
+when the S switch opens and when it closes again. Taking S - Vmid at the two instants:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hidden half
+     - S - Vmid at the opening (mV)
+     - at the closing (mV)
+     - closing - opening, the three channels (mV)
+   * - opening half of a channel (A1 high)
+     - 11.3 to 11.9
+     - -2.3
+     - -13.6 to -14.2
+   * - return up (B1 low)
+     - -41.2 to -41.7
+     - 18.3 to 18.5
+     - 59.7 to 60.1
+
+While the switch is open the hold buffer keeps sn on S, so the change of S over a hidden half is
+carried to the sensor side by the buffer and not by Cint, and Cint misses the sensor side's
+capacitance times that change. Alike in every channel, that is a fixed fraction of each
+channel's charge and cancels in M. The same was measured at 100 pF (``signoff sim`` of the frame
+bench at tt with Cx 100 pF on c230cd2, outside CI): the changes were -9.6 to -9.8 mV in the
+opening halves and 54.6 to 55.1 mV in the returns up, again alike in the three channels within
+0.6 mV of about 45 mV. That spread accounts for some tens of ppm, not for 0.37 %, so this lead is
+ruled out.
+
+The same run, split into halves at the edges of OUT (the frame's own channel boundaries), shows
+where the error is. The transfer halves of the sensor channel agree with those of the reference
+channel within 40 to 240 ppm of Cx/Cref. The hidden halves that return the 100 pF electrode do
+not: the return up (in the sensor channel) lasts 8.444 us against 8.207 and 8.214 us in the offset
+and reference channels, and the return down, which falls in the opening half of the next offset
+channel, lasts 8.173 us against 7.840 and 7.856 us in the other two opening halves. The return
+down thus adds 0.33 us to Toff and the return up 0.23 us to Tx, and Toff acts on M with the lever
+(Tx - Tref)/(Tref - Toff)^2. With those two halves at the lengths of the others, the frame's M
+would be 6.6679 (+0.02 %) instead of 6.6915 (+0.37 %). So nearly all of the gain error at 100 pF
+is these two hidden halves growing with the returned electrode's capacitance. The same run says
+when the charge comes. Vint in the opening half that returns the 100 pF electrode runs 1.2 mV
+above Vint in the opening half that returns the offset electrode 50 ns after the edge, 12 mV at
+100 ns, 17.8 mV at 200 ns and 19.9 mV at 300 ns, and then stays 20 mV above it to the end of the
+half. 20 mV on Cint is 0.36 pC, the 0.33 us of I_int/2 that the half is too long. So the charge
+lands in the first 300 ns, while the S switch is still closed (it opens some 150 ns after the
+edge) and mostly before the return source starts, some 200 ns after the edge. A short run of the
+same deck to 249 us, saving DRV, the electrode, sn and the S switch's gates around the edge that
+starts the first such half (outside CI), shows the electrode leaving its rail as the transfer
+stage turns off: DRV_UP falls 5 ns after the edge, the electrode dips by 10.7 mV at 50 ns and is
+still 6.2 mV below the rail at 150 ns, when the S switch opens, while S follows it down by some 20
+mV. With the switch closed, 100 pF times that dip is charge through Cint, and it falls in the next
+channel's opening half. The fix is to open the S switch before the transfer stage lets go of the
+electrode, or to let go without a kick; the 150 ns delay of the opening is there to keep the
+opening's own kick from crossing the comparator's threshold again (see the timing above), so both
+have to be solved together, in zt_hold and zt_xfer, with a review of the change.

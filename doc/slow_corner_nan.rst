@@ -142,6 +142,9 @@ simulator are used as installed, so every figure is still made with the kit's ca
 copies above were only a diagnosis. A MOS capacitor driven through accumulation on its own
 (ss, -40 C) gave no NaN.
 
-Until the source is found, the slow-corner rows of the transient benches stand in the pending
-list. CI keeps gear and runs with KLU, which brings the slow corner's cost down to that of tt
-(doc/ci_time.rst).
+Until the NaN is avoided, the slow-corner rows of the transient benches stand in the pending
+list. CI runs gear with reltol 1e-4, KLU and xtrtol 2 (doc/ci_time.rst). In CI's whole run on
+c230cd2 every whole-converter run at the slow corner stopped (frame at 430 us; ratio at 339, 430
+and 707 us for 2, 10 and 100 pF; lambda at 87 and 214 us; cable at 68 us), and no run at tt or
+fast stopped. The three slow ratio decks had stopped at the same times, to the last digit, when
+they were run outside CI from another folder before that run.

@@ -1,0 +1,79 @@
+Crossings of the specification's ranges
+=======================================
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's
+ranges, by ``signoff sim`` of a scratch copy of the configuration whose corners were replaced by
+the ones below (cells and benches of commit c230cd2; the block benches are unchanged since
+71ac9c3). "Slow and cold at 3.0 V" is CI's own slow corner (ss, 3.0 V, -40 C, wcs passives) and
+is not repeated here.
+
+- ff_hot_3v0: ff, 3.0 V, 125 C, bcs passives, VDDD 1.08 V (fast and hot at the low supply)
+- ss_cold_bcs: ss, 3.0 V, -40 C, bcs passives (slow transistors against fast passives)
+- ff_hot_wcs: ff, 3.6 V, 125 C, wcs passives (fast transistors against slow passives)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Bench and figure
+     - Limit or target
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - ota: phase margin (deg)
+     - at least 45
+     - 58.4
+     - 57.8
+     - 62.4
+   * - loop: worst phase margin over Cx and Cp1 (deg)
+     - at least 45
+     - 59.3
+     - 54.6
+     - 61.5
+   * - jitter: estimate over a chopper cycle at 10 pF (ppm)
+     - at most 50
+     - 45.1
+     - 31.3
+     - 33.4
+   * - burst: Vint above Vb1, worst (V)
+     - at most 0.3
+     - 0.135
+     - 0.129
+     - 0.171
+   * - burst: Vint below Vb2, worst (V)
+     - at most 0.3
+     - 0.128
+     - 0.246
+     - 0.146
+   * - burst: S from Vmid, worst (mV)
+     - at most 300
+     - 35.3
+     - 30.4
+     - 37.5
+   * - hold, from a 10 us supply ramp: sn from its static level at the reconnection (mV)
+     - 0.5
+     - 0.039
+     - 94 (the follower late, see below)
+     - 0.095
+   * - hold, from a 10 us supply ramp: electrode from its rail at the reconnection (mV)
+     - 0.1
+     - 0.38
+     - 3000 (no return)
+     - 0.71
+   * - hold, from a 10 us supply ramp: charge from zt_hold into S during a HOLD (fC)
+     - 20
+     - 14.0
+     - 0 (no return)
+     - 17.4
+
+Every row of the specification that these benches carry (the two phase margins and jitter) is
+met at all three crossings, and the transfer burst stays inside its plan limits. The jitter
+estimate at ff_hot_3v0, 45.1 ppm, is the closest to its limit; the first stage's gain falls to
+120 there.
+
+The hold bench was run at the crossings from a supply ramp, as a start-up check of zt_hold, so
+its figures are not those of the hold bench in CI, which starts with the supplies up. From the
+ramp the return misses its 0.1 mV target at ff_hot_3v0 and ff_hot_wcs and does not work at all
+at ss_cold_bcs (and at the slow corner); the same bench from a DC start at ff_hot_wcs gave 0.0006
+mV and 0.010 mV. doc/failures/hold_startup.rst has these runs, and the pending list keeps the
+item hold_startup open.

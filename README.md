@@ -39,39 +39,35 @@ results. The analog top zaptrace_cap holds zt_core, zt_hold, zt_ota, zt_comp, zt
 
 ## Results
 
-The figures below come from CI's whole run on commit 33101da (`.ci/run` on a clean clone, 128
-minutes on 8 cores, SIGNOFF FAIL), which had the class-AB OTA, the soft-start transfer stage and
-the extracted core but still the chop order A B A B. Corners are tt (3.3 V, 27 C), slow (ss,
-3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). All of them simulate the
-extracted zt_core with every other block as its schematic.
+The figures below come from CI's whole run on commit c230cd2 (`.ci/run` on a clean clone, 102
+minutes on 8 cores, 650 CPU-minutes; `doc/ci_time.rst`), with the chop order A B B A and its hidden
+returns. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V,
+125 C, bcs passives). Every transistor row simulates the extracted zt_core with every other block
+as its schematic.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function (frames decoded, M within 2 %) | at least 2 | 2 | no value | 2 | slow stops (pending) |
-| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.015, 0.005, 0.014 % | no value at 2 and 10 pF | 0.034, 0.008, 0.015 % | slow stops (pending) |
-| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.016 % | | | met |
-| lambda, 5+5 and 75+75 pF | within 200 ppm | -223 to +1328 ppm over the six points | | worst +1328 ppm at 75+75 pF | missed (pending) |
-| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | met | no value | met | slow stops (pending) |
-| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | | worst 56.5 deg | | met |
-| OTA phase margin | at least 45 deg | | | worst 59.0 deg | met |
-| jitter over a chopper cycle at 10 pF | at most 50 ppm | 27.0 to 38.9 ppm over the corners | | | met |
-| supply current at tt | at most 400 uA | 155.5 uA | | | met |
+| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.032, 0.012, 0.373 % | no value | 0.072, 0.019, 0.425 % | slow stops (pending) |
+| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.091, 0.019, 0.382 % | | | met |
+| lambda, 5+5 and 75+75 pF | within 200 ppm | +2913, -6269 ppm | no value | +3208, -6413 ppm | missed (pending) |
+| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.0050 % | no value | 0.0083 % | slow stops (pending) |
+| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | worst 58.1 deg | worst 56.5 deg | worst 59.7 deg | met |
+| OTA phase margin | at least 45 deg | 60.6 deg | 61.5 deg | 59.0 deg | met |
+| jitter over a chopper cycle at 10 pF | at most 50 ppm | 31.4 ppm | 27.0 ppm | 38.9 ppm | met |
+| supply current at tt | at most 400 uA | 197.8 uA | | | met |
 | reset test of the sequencer (Icarus) | 0 unknown outputs | 0 | | | met |
+| interference (own row), Cx 100 pF | at most 20 ppm | 29.5 ppm | | | missed (pending) |
 | model period, logic bench, OpenROAD flow | | | | | not built yet |
 
-"No value" means that ngspice stopped with "timestep too small" because the solution turned NaN,
-which `doc/slow_corner_nan.rst` traces as far as it goes. With the hidden returns (A B B A) the
-frame bench at tt gave M = 0.666750 for Cx/Cref = 0.666667 (+125 ppm), a change of M of -24 ppm
-between its two frames, one comparator edge in every half and at most 12.0 fC through the S
-switch during a HOLD; the interference bench at tt gave a shift of 4.15 ppm (limit 20 ppm). Both
-are single `signoff sim` runs on the extracted core before this release. The same frame bench at
-the fast corner gave M = 0.6668, one comparator edge in every half and at most 18.1 fC through the
-S switch. In the whole run on commit 763278f (hidden returns, gear with KLU; it had not finished
-when this was written) the frame bench decoded two frames at all three corners, the ratio error
-was 0.033, 0.012 and 0.373 % at tt and 0.072, 0.019 and 0.425 % at fast for 2, 10 and 100 pF,
-and 0.011 % at slow for 10 pF, and the
-slow runs at 2 and 100 pF stopped with the NaN. `signoff/pending` lists
-every row that is not met and every part that is not built yet.
+"No value" means that ngspice stopped with "timestep too small" because the solution turned NaN;
+`doc/slow_corner_nan.rst` traces it to three current terms of the kit's PSP103 cards and to
+ngspice's OSDI retry, which starts from the failed iterate. The ratio error at 100 pF comes almost
+entirely from the two hidden halves that return the 100 pF electrode, which the electrode's dip
+as the transfer stage lets go lengthens (`doc/hidden_returns.rst`). Outside CI, the block benches
+met their rows at the crossings of the specification's ranges (`doc/crossings.rst`), and zt_hold's
+return failed to start from a supply ramp at the slow corner (`doc/failures/hold_startup.rst`).
+`signoff/pending` lists every row that is not met and every part that is not built yet.
 
 ## Tools
 
