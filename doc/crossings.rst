@@ -50,20 +50,20 @@ is not repeated here.
      - 35.3
      - 30.4
      - 37.5
-   * - hold, from a 10 us supply ramp: sn from its static level at the reconnection (mV)
+   * - hold, from a supply ramp: sn from its static level at the reconnection (mV)
      - 0.5
-     - 0.039
-     - 94 (the follower late, see below)
-     - 0.095
-   * - hold, from a 10 us supply ramp: electrode from its rail at the reconnection (mV)
+     - 0.087
+     - 2.2
+     - 0.22
+   * - hold, from a supply ramp: electrode from VSS after the return down (mV)
      - 0.1
-     - 0.38
-     - 3000 (no return)
-     - 0.71
-   * - hold, from a 10 us supply ramp: charge from zt_hold into S during a HOLD (fC)
+     - 0.81
+     - 84
+     - 0.65
+   * - hold, from a supply ramp: charge from zt_hold into S during a HOLD (fC)
      - 20
      - 14.0
-     - 0 (no return)
+     - 5.2
      - 17.4
 
 Every row of the specification that these benches carry (the two phase margins and jitter) is
@@ -71,9 +71,10 @@ met at all three crossings, and the transfer burst stays inside its plan limits.
 estimate at ff_hot_3v0, 45.1 ppm, is the closest to its limit; the first stage's gain falls to
 120 there.
 
-The hold bench was run at the crossings from a supply ramp, as a start-up check of zt_hold, so
-its figures are not those of the hold bench in CI, which starts with the supplies up. From the
-ramp the return misses its 0.1 mV target at ff_hot_3v0 and ff_hot_wcs and does not work at all
-at ss_cold_bcs (and at the slow corner); the same bench from a DC start at ff_hot_wcs gave 0.0006
-mV and 0.010 mV. doc/failures/hold_startup.rst has these runs, and the pending list keeps the
-item hold_startup open.
+The hold bench was run at the crossings from a supply ramp (VDDD over 5 us, then VDDA over the
+next 5 us, the first HOLD at 20 us), as a start-up check of zt_hold, so its figures are not those
+of the hold bench itself, which starts with the supplies up (it has no row, so CI does not run
+it). From the ramp the return down misses its 0.1 mV target at all three crossings, by far at
+ss_cold_bcs, as it does at tt and at the slow corner; from a DC start at ff_hot_wcs the same bench
+gave 0.0006 mV and 0.010 mV. doc/failures/hold_startup.rst has these runs, and the pending list
+keeps the item hold_startup open.

@@ -1,48 +1,52 @@
-zt_hold after a supply ramp at the slow corner
-==============================================
+zt_hold's return down after a supply ramp
+=========================================
 
-The hold bench starts with its supplies already up. A copy of it that ramps VDDA and VDDD from
-0 V together (outside CI, ``signoff sim`` of that copy with the cells of commit c230cd2,
-everything else as in the hold bench) showed that zt_hold's follower itself starts:
-its output bo was within 0.3 to 1.4 mV of S at 17 us at every corner. But the return did not
-work at the slow corner. The hidden halves start at 20 us.
+The hold bench starts with its supplies already up. A copy of it that starts from a supply ramp
+(outside CI, ``signoff sim`` of that copy with the cells of commit c230cd2, everything else as in
+the hold bench) was run at every corner and crossing. Its first hidden half starts at 20 us.
+
+A first set of these runs ramped VDDA and VDDD together over 10 us (or 2 us) and seemed to show
+no return at all at the slow corner. That was the bench, not the circuit: while VDDD is still low
+the level shifter's HOLD output follows VDDA up, and at the slow corner it crossed the bench's
+threshold for 0.3 us near 1 us, so every HOLD edge that the bench measured was one edge early. A
+run that saved zt_hold's inner nodes showed both returns working. The runs below bring VDDD up
+over 5 us and then VDDA over the next 5 us, as the converter's benches do, and every HOLD edge
+falls where the bench expects it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Start
-     - sn from S at the end of the first hidden half (mV)
-     - electrode from its rail at the return up / down (mV)
-   * - DC, slow (the hold bench, doc/hidden_returns.rst)
-     - 0.13
-     - 0.0037
-   * - 2 us ramp, tt
-     - 0.19
-     - 0.009
-   * - 10 us ramp, tt
-     - 0.25
-     - 0.002 / 6.6
-   * - 10 us ramp, fast
-     - 0.32
-     - 0.010
-   * - 2 us ramp, slow
-     - 555
-     - 2999 / 3000
-   * - 10 us ramp, slow
-     - 41
-     - 2981 / 2997
-   * - 10 us ramp, ss, -40 C, 3.0 V, bcs passives
-     - 94
-     - 3000
+   * - Corner (from a ramp, VDDA up at 10 us)
+     - electrode from VSS at the end of the return down (mV, target 0.1)
+     - sn from its static level at the reconnection (mV, target 0.5)
+   * - tt
+     - 11.8
+     - 0.22
+   * - slow
+     - 133
+     - 3.3
+   * - fast
+     - 0.021
+     - 0.0003
+   * - ff, 3.0 V, 125 C, bcs passives
+     - 0.81
+     - 0.087
+   * - ss, 3.0 V, -40 C, bcs passives
+     - 84
+     - 2.2
+   * - ff, 3.6 V, 125 C, wcs passives
+     - 0.65
+     - 0.22
 
-At the slow corner the follower had not yet driven sn to S by the end of the first hidden half
-(20 to 29 us), although sn was within 0.5 mV of S in the later hidden halves. The electrode was
-not returned in either return half, and the measured start of the return fell at about 2.2 us,
-during the ramp: the return enable went high while the supplies came up. So the one-shot or the
-enable gate of the return source starts in a wrong state after a ramp at the slow corner and is
-not put right by the first HOLD. The cause inside zt_hold is not found yet, and there is no fix
-yet; the item hold_startup in the pending list carries it.
+The follower starts (its output within 0.4 to 2.0 mV of S at 17 us at every corner), and the
+return up is complete (at most 0.014 mV) except at the slow corner (7.0 mV). The return down, 69.5
+to 78.5 us into the run, leaves the electrode above VSS, worst at the slow corner, where the same
+bench from a DC start leaves 0.004 mV. At the slow corner S also moves by up to 332 mV from Vmid
+(target 300 mV) and 36.7 fC reach S during one HOLD (target 20 fC). So something in the return down
+is not yet settled some 70 us after the supplies: its gate node dnr was up by about 20 us in the
+slow run that saved it (both supplies together over 2 us), so the slow part is elsewhere, and the
+cause is not found yet. There is no fix yet; the item hold_startup in the pending list carries it.
 
-The converter's own runs are less exposed, because the sequencer holds HOLD low until 60 us
-after the ramp, but the whole-converter runs at the slow corner stop with the NaN of
-doc/slow_corner_nan.rst before they show anything, so this is not covered by CI yet.
+The converter's own runs are less exposed, because the sequencer holds HOLD low until the reset
+is released 60 us after the ramp, but every whole-converter run at the slow corner stops with the
+NaN of doc/slow_corner_nan.rst before it shows anything, so this is not covered by CI yet.

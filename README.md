@@ -66,7 +66,8 @@ ngspice's OSDI retry, which starts from the failed iterate. The ratio error at 1
 entirely from the two hidden halves that return the 100 pF electrode, which the electrode's dip
 as the transfer stage lets go lengthens (`doc/hidden_returns.rst`). Outside CI, the block benches
 met their rows at the crossings of the specification's ranges (`doc/crossings.rst`), and zt_hold's
-return failed to start from a supply ramp at the slow corner (`doc/failures/hold_startup.rst`).
+return down was still incomplete 70 us after a supply ramp at the slow corner
+(`doc/failures/hold_startup.rst`).
 `signoff/pending` lists every row that is not met and every part that is not built yet.
 
 ## Tools
