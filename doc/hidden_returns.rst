@@ -308,3 +308,12 @@ channel's opening half. The fix is to open the S switch before the transfer stag
 electrode, or to let go without a kick; the 150 ns delay of the opening is there to keep the
 opening's own kick from crossing the comparator's threshold again (see the timing above), so both
 have to be solved together, in zt_hold and zt_xfer, with a review of the change.
+
+One scratch run tested the mechanism (outside CI, not built into the cells): the same 100 pF deck
+with zt_hold's delay capacitor Ch cut from 0.15 pF to about 6 fF, so that the S switch opens
+within a few ns of the edge. The opening half that returns the 100 pF electrode then lasted
+9.4528 us against 9.4065 us for the one that returns the offset electrode, 0.046 us apart, where
+the cell as drawn gives 8.1725 and 7.8398 us, 0.333 us apart (both to 312 us of the ratio deck at
+tt). Every hidden half grew by about 1.3 us, the opening's own kick, which is alike in every
+channel; whether that kick still crosses the comparator's threshold within blanking at every
+corner, the reason for the delay, was not checked.
