@@ -313,7 +313,7 @@ One scratch run tested the mechanism (outside CI, not built into the cells): the
 with zt_hold's delay capacitor Ch cut from 0.15 pF to about 6 fF, so that the S switch opens
 within a few ns of the edge. The opening half that returns the 100 pF electrode then lasted
 9.4528 us against 9.4065 us for the one that returns the offset electrode, 0.046 us apart, where
-the cell as drawn gives 8.1725 and 7.8398 us, 0.333 us apart (both to 312 us of the ratio deck at
-tt). Every hidden half grew by about 1.3 us, the opening's own kick, which is alike in every
+the cell as drawn gives 8.1725 and 7.8398 us, 0.333 us apart (the frame deck at Cx 100 pF and tt, run
+to 312 and 305 us). Every hidden half grew by about 1.3 us, the opening's own kick, which is alike in every
 channel; whether that kick still crosses the comparator's threshold within blanking at every
 corner, the reason for the delay, was not checked.
