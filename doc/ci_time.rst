@@ -53,6 +53,14 @@ Whole runs
        Two earlier whole runs were stopped part way: the one on 2e1af7a for the change to the
        sequencer's output drive, and the one on 04937c7 when its tt runs at 2 pF (nominal and
        one sample) stopped during the supply ramp, which led to the sequenced supplies.
+   * - benches listed longest first, CI's own run on commit d6f6319 (no simulation differs
+       from c230cd2)
+     - 95.5 min
+     - not recorded
+     - CI's landing job, SIGNOFF OPEN. CI reports only the wall time (5730 s), so the CPU time
+       and the order in which the runs ended are not known. It was 6.5 minutes shorter than
+       the run on c230cd2, which shared the machine with outside runs for part of its time, so
+       the gain from the order is not separated from that.
 
 Where the time goes
 -------------------
