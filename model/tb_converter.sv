@@ -59,7 +59,7 @@ module tb_converter;
     cmp_edges = cmp_edges + 1;
     if (cmp_edges >= cmp_edges_limit) begin
       $fdisplay(edges, "LIMIT %.6f %0d", $realtime, cmp_edges);
-      $fclose(edges);
+      $fflush(edges);
       $fatal(1, "tb_converter: %0d comparator edges without %0d rises of OUT", cmp_edges,
              out_rises_wanted);
     end

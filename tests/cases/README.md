@@ -9,3 +9,9 @@ current. The damaged files are those that the reader must refuse.
 
 `wrdata_sample.dat` was written by ngspice 45 from `wrdata_sample.cir`, so that the reader is tested
 on the simulator's own layout; a test runs the deck again and compares.
+
+The `model_*.json` files are parameter sets for the real-number model's tests, written by hand: an
+ideal converter (`model_ideal.json`, no lag, hysteresis or delay), one with unequal currents, Co
+and swings, one with a slow integrator (1.2 MHz), and two that must be refused (a missing key, a
+file cut in the middle). `model_edges_*.txt` are edge records of the model's testbench that the
+reader must refuse: one cut short before its END line and one with an unreadable time.
