@@ -11,6 +11,7 @@ all: cosim layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 tables: build/gmid/tt/sg13_hv_nmos.csv
 

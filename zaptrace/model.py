@@ -95,7 +95,7 @@ def plusargs(params, bench):
 
 def build(workdir):
     """Compile the testbench once into workdir with Icarus."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -165,7 +165,7 @@ def read_edges(path):
 
 
 def simulate(image, params, bench, frames, workdir, name="edges"):
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     record = workdir / f"{name}.txt"
     record.unlink(missing_ok=True)
     total = frames + SPARE_FRAMES
@@ -319,8 +319,8 @@ def command_range(args):
 def write_records(folder, params, args, m_at):
     folder.mkdir(parents=True, exist_ok=True)
     corner = params["corner"]
-    head = (f"# written by {args.command_line}; real-number model, corner {corner}, "
-            f"parameters from {args.params}\n")
+    head = (f"# written by {args.origin or args.command_line}; real-number model, "
+            f"corner {corner}, parameters from {args.params}\n")
 
     with open(folder / f"model_m_{corner}.csv", "w") as handle:
         handle.write(head)
@@ -397,6 +397,8 @@ def parser():
     command.add_argument("--cp2", type=farads, default=BENCH_DEFAULTS["cp2_f"])
     command.add_argument("--frames", type=positive_int, default=2)
     command.add_argument("--records", help="folder for the CSV records")
+    command.add_argument("--origin", help="the command that the records' first line names "
+                         "(default: this one)")
     command.set_defaults(run=command_range)
     return top
 
