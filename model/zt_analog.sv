@@ -53,7 +53,7 @@ module zt_analog_model (
   real cp1_f = 0.0;
   real cp2_f = 5e-12;
 
-  // state: Vint, and S against Vmid (positive when charge waits on S to be integrated)
+  // state: Vint, and S against Vmid
   real vint;
   real vs;
   real updated_s;
@@ -71,7 +71,8 @@ module zt_analog_model (
 
   // pending events
   // Initialised where declared, so that setting them raises no event at time 0.
-  integer settle_count = 0;
+  integer input_changes = 0;
+  integer settle_due = 0;
   integer crossing_event = 0;
   integer crossing_wanted = -1;
   integer crossing_due = 0;
@@ -157,8 +158,8 @@ module zt_analog_model (
 
   // First t >= 0 with g(t) <= 0, where g(t) = distance - approach t + swing (1 - exp(-t/tau)).
   // distance is how far Vint is from the threshold on the side it started, approach the rate at
-  // which I_int brings it nearer, and swing what the charge still on S will add (the plan's
-  // approach (A + tau)). Returns -1 when there is no crossing.
+  // which I_int brings it nearer, and swing what the charge still on S will add, approach (A + tau)
+  // in doc/model.rst. Returns -1 when there is no crossing.
   function automatic real crossing_delay(input real distance, input real approach,
                                          input real swing, input real tau);
     real t, g, slope, step;
@@ -226,10 +227,12 @@ module zt_analog_model (
   endfunction
 
   // input changes
-  always @(SEL_OFF or SEL_REF or SEL_X or DRV_UP or CO1 or CO2 or DIR or HOLD or RET)
-    settle_count <= #(SettleNs) settle_count + 1;
+  always @(SEL_OFF or SEL_REF or SEL_X or DRV_UP or CO1 or CO2 or DIR or HOLD or RET) begin
+    input_changes = input_changes + 1;
+    settle_due <= #(SettleNs) input_changes;
+  end
 
-  always @(settle_count) begin : apply_inputs
+  always @(settle_due) begin : apply_inputs
     real new_off, new_ref, new_x, new_co1, new_co2;
     logic new_hold;
 
@@ -241,9 +244,10 @@ module zt_analog_model (
     new_co2 = CO2 === 1'b1 ? vco_v : 0.0;
     new_hold = HOLD === 1'b1;
 
-    // The first inputs are the power-up state, so they move no charge.
+    // The first inputs are the power-up state, so they move no charge. Charges land with the
+    // new HOLD, because the S switch moves at the comparator edge and the edges follow it.
+    held = new_hold;
     if (started) begin
-      held = new_hold;
       inject(co1_f * (new_co1 - level_co1) + co2_f * (new_co2 - level_co2));
       if (!new_hold)
         inject(coff_f * (new_off - level_off) + cref_f * (new_ref - level_ref)
@@ -256,7 +260,6 @@ module zt_analog_model (
     level_x = new_x;
     level_co1 = new_co1;
     level_co2 = new_co2;
-    held = new_hold;
     ramp_up = DIR === 1'b1;
     schedule_crossing();
   end

@@ -95,6 +95,9 @@ Run the tests, which are the Python tests and then `signoff run` on every config
 Both commands install the Python packages they need and build what they use. One bench at one
 corner runs with `make bench BENCH=ratio CORNER=slow`; the gm/ID tables with `make tables`; the
 sizing scripts with `make sizing`; the core's GDS with `make layout`, which `make all` includes.
+The real-number model runs with `python3 -m zaptrace.model run` (one converter run) and `range`
+(lambda over pairs from 1 to 300 pF); `make model-records CORNER=tt` writes its full-range records
+under `doc/records/` from the corner's block runs.
 
 ## Files
 
@@ -102,6 +105,7 @@ sizing scripts with `make sizing`; the core's GDS with `make layout`, which `mak
 |---|---|
 | cells/ | one SPICE subcircuit a file: zt_clamp, zt_selector, zt_xfer, zt_core, zt_hold, zt_ota, zt_comp, zt_bias, zt_levelshift, zaptrace_cap |
 | rtl/ | the sequencer, its d_cosim wrapper and its reset testbench |
+| model/ | the real-number model of the analog part and its testbench around the sequencer (`doc/model.rst`) |
 | benches/ | ngspice decks of the sign-off benches and the digital side that every transient bench uses |
 | signoff/ | the sign-off configurations (zaptrace, zt_core), the locked limits and the pending list |
 | zaptrace/ | gm/ID tables, sizing scripts, period extraction, M and lambda |
