@@ -313,10 +313,10 @@ def command_range(args):
     report("lambda_ppm", worst(lambdas))
 
     if args.records:
-        write_records(Path(args.records), params, args, m_at)
+        write_records(Path(args.records), params, args, m_at, lambdas)
 
 
-def write_records(folder, params, args, m_at):
+def write_records(folder, params, args, m_at, lambdas):
     folder.mkdir(parents=True, exist_ok=True)
     corner = params["corner"]
     head = (f"# written by {args.origin or args.command_line}; real-number model, "
@@ -330,6 +330,12 @@ def write_records(folder, params, args, m_at):
                 m = m_at(cx, cp1).frame.m
                 error = 1e6 * (m * (args.cref - args.coff) / (cx * 1e-12 - args.coff) - 1)
                 handle.write(f"{cx * 1e-12:.4e},{cp1 * 1e-12:.4e},{m:.12f},{error:.4f}\n")
+
+    with open(folder / f"model_lambda_{corner}.csv", "w") as handle:
+        handle.write(head)
+        handle.write("pair_total_f,lambda_ppm\n")
+        for total, value in zip(PAIR_TOTALS_PF, lambdas):
+            handle.write(f"{total * 1e-12:.4e},{value:.6f}\n")
 
     with open(folder / f"model_cycle_{corner}.csv", "w") as handle:
         handle.write(head)
@@ -388,8 +394,9 @@ def parser():
         f"totalling {', '.join(str(total) for total in PAIR_TOTALS_PF)} pF, each M the last "
         "whole frame of its own run. Prints lambda_<total>pf_ppm for each pair and lambda_ppm, "
         "the one of largest magnitude with its sign. --records DIR writes model_m_<corner>.csv "
-        "(M against Cx with Cp1 0 and 100 pF) and model_cycle_<corner>.csv (the sensor "
-        "channel's chopper cycle against Cx).")
+        "(M against Cx with Cp1 0 and 100 pF), model_cycle_<corner>.csv (the sensor "
+        "channel's chopper cycle against Cx) and model_lambda_<corner>.csv (lambda against "
+        "the pair's total).")
     command.add_argument("--params", required=True, help="block-run parameters, JSON")
     command.add_argument("--workdir", required=True)
     command.add_argument("--cref", type=farads, default=BENCH_DEFAULTS["cref_f"])
