@@ -1,10 +1,10 @@
-"""Command line: python3 -m zaptrace {frames,ratio,lambda,cable,shift,halves,switch} FILE ..."""
+"""Command line: python3 -m zaptrace {frames,ratio,lambda,cable,shift,halves,switch,violations} FILE ..."""
 
 import argparse
 import re
 import sys
 
-from . import periods
+from . import periods, routing
 from .wrdata import WaveformError, read_wrdata
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
@@ -154,6 +154,12 @@ def command_switch(args):
     report("s_switch_fc", max(abs(charge) for charge in charges) * 1e15)
 
 
+def command_violations(args):
+    for name, value in routing.violations(args.drc_report, args.route_log,
+                                          args.antenna_report).items():
+        report(name, value)
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="python3 -m zaptrace",
@@ -250,6 +256,17 @@ def parser():
         formatter_class=argparse.RawDescriptionHelpFormatter)
     command.add_argument("file")
     command.set_defaults(run=command_switch)
+
+    command = commands.add_parser(
+        "violations", help="routing DRC and antenna violations of an ORFS run",
+        description="Counts the entries of the detailed router's DRC report and checks them "
+        "against the\nrouter's last 'Number of violations' in its log. Antenna violations are "
+        "the pins of\nthe log's last antenna check. Prints drc_violations, antenna_violations "
+        "and\nviolations, their sum.")
+    command.add_argument("drc_report", help="5_route_drc.rpt")
+    command.add_argument("route_log", help="5_2_route.log")
+    command.add_argument("antenna_report", help="drt_antennas.log")
+    command.set_defaults(run=command_violations)
     return top
 
 
@@ -257,7 +274,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except WaveformError as error:
+    except (WaveformError, routing.ReportError) as error:
         print(f"zaptrace {args.command}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,3 +9,9 @@ current. The damaged files are those that the reader must refuse.
 
 `wrdata_sample.dat` was written by ngspice 45 from `wrdata_sample.cir`, so that the reader is tested
 on the simulator's own layout; a test runs the deck again and compares.
+
+The `route_*` files are written by hand in the layout of ORFS's detailed routing step on this
+machine (OpenROAD 26Q2): the router's DRC report (`-output_drc`, empty when clean), lines of its log
+with the router's and the antenna checker's counts, and an antenna report, whose presence alone is
+checked. `route_three.log` repeats the counts as a rerun after antenna repair would, so that the last
+ones must be taken.
