@@ -1,4 +1,4 @@
-# Sequencer: d_cosim library, reset test and cosimulation smoke test
+# Sequencer: d_cosim library, reset test, bench around the model, flow and cosimulation smoke test
 
 PDK_ROOT ?= /opt/pdk
 
@@ -7,7 +7,7 @@ COSIM_LIB := $(COSIM_DIR)/zt_sequencer.so
 COSIM_RTL := rtl/zt_sequencer_cosim.sv rtl/zt_sequencer.sv
 COSIM_SMOKE_DIR := build/cosim_smoke
 
-.PHONY: cosim seq-reset cosim-smoke
+.PHONY: cosim seq-reset seq-bench seq-flow cosim-smoke
 
 cosim: $(COSIM_LIB)
 
@@ -24,6 +24,12 @@ $(COSIM_LIB): $(COSIM_RTL)
 
 seq-reset:
 	sh benches/seq_reset.sh
+
+seq-bench:
+	sh benches/seq_bench.sh
+
+seq-flow:
+	sh flow/seq_flow.sh
 
 # ngspice does not expand $ROOT, so the smoke test runs on copies with the project's path written in.
 cosim-smoke: $(COSIM_LIB)
