@@ -58,7 +58,9 @@ as its schematic.
 | supply current at tt | at most 400 uA | 197.8 uA | | | met |
 | reset test of the sequencer (Icarus) | 0 unknown outputs | 0 | | | met |
 | interference (own row), Cx 100 pF | at most 20 ppm | 29.5 ppm | | | missed (pending) |
-| model period, logic bench, OpenROAD flow | | | | | not built yet |
+| OpenROAD flow of the sequencer, 5 % derate | 0 violations, slack at least 0 | 0 | 0.380 ns | 0.127 ns | met, outside the whole run |
+| logic bench around the model | 0 failures | 0 | | | needs the model |
+| model period | | | | | not built yet |
 
 "No value" means that ngspice stopped with "timestep too small" because the solution turned NaN;
 `doc/slow_corner_nan.rst` traces it to three current terms of the kit's PSP103 cards and to
@@ -68,6 +70,9 @@ as the transfer stage lets go lengthens (`doc/hidden_returns.rst`). Outside CI, 
 met their rows at the crossings of the specification's ranges (`doc/crossings.rst`), and zt_hold's
 return down was still incomplete 70 us after a supply ramp at the slow corner
 (`doc/failures/hold_startup.rst`).
+The flow and logic bench figures of the sequencer are from single runs described in
+`doc/sequencer.rst`, not from a whole CI run. The flow's row gives its violations under tt and its
+slack at the slow and fast libraries under slow and fast; signoff judges all three at tt.
 `signoff/pending` lists every row that is not met and every part that is not built yet.
 
 ## Tools
@@ -101,10 +106,11 @@ sizing scripts with `make sizing`; the core's GDS with `make layout`, which `mak
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file: zt_clamp, zt_selector, zt_xfer, zt_core, zt_hold, zt_ota, zt_comp, zt_bias, zt_levelshift, zaptrace_cap |
-| rtl/ | the sequencer, its d_cosim wrapper and its reset testbench |
+| rtl/ | the sequencer, its d_cosim wrapper, its reset testbench and its testbench around the model |
+| flow/ | the sequencer's ORFS configuration, constraints and the script of the seq_flow bench |
 | benches/ | ngspice decks of the sign-off benches and the digital side that every transient bench uses |
 | signoff/ | the sign-off configurations (zaptrace, zt_core), the locked limits and the pending list |
-| zaptrace/ | gm/ID tables, sizing scripts, period extraction, M and lambda |
+| zaptrace/ | gm/ID tables, sizing scripts, period extraction, M and lambda, routing violation counts |
 | layout/ | the KLayout script that draws zt_core, and the one that draws its picture |
 | tests/ | Python tests; tests/cases/ holds their inputs |
-| doc/ | porting note, design review, first-cut runs, drawn core, design failure notes |
+| doc/ | porting note, design review, first-cut runs, drawn core, sequencer flow and bench, design failure notes |
