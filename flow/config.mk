@@ -17,7 +17,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
-# The platform's power ring needs a core of about 100 um, far more than the 40 or so cells need.
+# The platform's power ring needs a core of about 100 um, far more than the few dozen cells need.
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 22.5 22.5 127.5 127.5
 export PLACE_DENSITY = 0.30
