@@ -15,3 +15,9 @@ ideal converter (`model_ideal.json`, no lag, hysteresis or delay), one with uneq
 and swings, one with a slow integrator (1.2 MHz), and two that must be refused (a missing key, a
 file cut in the middle). `model_edges_*.txt` are edge records of the model's testbench that the
 reader must refuse: one cut short before its END line and one with an unreadable time.
+
+The `route_*` files are written by hand in the layout of ORFS's detailed routing step on this
+machine (OpenROAD 26Q2): the router's DRC report (`-output_drc`, empty when clean), lines of its log
+with the router's and the antenna checker's counts, and an antenna report, whose presence alone is
+checked. `route_three.log` repeats the counts as a rerun after antenna repair would, so that the last
+ones must be taken.
