@@ -1,0 +1,2 @@
+* nokit
+.param vdd=3.3
