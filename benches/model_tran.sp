@@ -1,14 +1,20 @@
 * model_tran: the offset channel's first chopper cycle after the release, Coff 10 pF, Cref 15 pF, Cx 10 pF
 .include converter.inc
-.param coff=10p cref=15p cx=10p cp1=0
 
 * The sensor channel would come third in the frame, after some 180 us of offset and reference
 * channels. We put 10 pF on DOFF as well, so that the first channel after the release is a 10 pF
 * one, and stop when it ends, about 110 us after the release. It is the same path through the
 * same blocks, and a DOFF pin matches a DX pin within 2 fF. In CI's ratio runs at tt the offset
 * cycle of the first frame differed from the second by 64 ppm, so the cycle right after the
-* release is settled well enough. Cx stays 10 pF, because the model's frames with Cx 0 would not
-* decode (its sensor channel would be shorter than half the offset channel, like a marker).
+* release is settled well enough, although the release leaves DX at VSS and this cycle's
+* opening half has no electrode to return. Cx stays 10 pF, because the model's frames with Cx 0
+* would not decode (its sensor channel would be shorter than half the offset channel, like a
+* marker).
+.param coff=10p cref=15p cx=10p cp1=0
+
+* Release at 40 us, not 60 us as in the frame bench: the start-up took 40 % of the run's time,
+* and the cycle moved by 28 ppm (Cx 0, tt).
+.param trst=40u
 .param tstop={trst + 2*kframe*(coff + 8p)}
 .tran 20n {tstop} 0 1u
 

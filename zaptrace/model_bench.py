@@ -51,6 +51,7 @@ def transistor_cycle(cells, workdir):
 
 
 def model_cycle(params_path, workdir):
+    Path(workdir).mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "zaptrace.model", "run", "--params", str(params_path),
                "--cx", repr(SENSOR["cx"]), "--cref", repr(SENSOR["cref"]),
                "--coff", repr(SENSOR["coff"]), "--cp1", repr(SENSOR["cp1"]),

@@ -23,6 +23,7 @@ FIGURES = {
     "gbw": ["gbw_hz"],
     "thresholds": ["vmid_v", "thr_rise_v", "thr_fall_v"],
     "drive": ["vdrv_v"],
+    "hold": ["hold_open_delay_s", "hold_close_delay_s"],
     "delay": ["delay_rise_s", "delay_fall_s", "comp_delay_rise_s", "comp_delay_fall_s",
               "bridge_delay_rise_s", "bridge_delay_fall_s"],
 }
@@ -106,7 +107,7 @@ def extract(cells, workdir):
     def block(name, params=None):
         figures[name] = run(cells.write(DECKS / f"{name}.sp", workdir, params), FIGURES[name])
 
-    for name in ("iint", "co", "caps", "gbw", "drive"):
+    for name in ("iint", "co", "caps", "gbw", "drive", "hold"):
         block(name)
     cint = figures["caps"]["c_vint_f"]
     slope_up = figures["iint"]["i_int_low_a"] / cint
@@ -138,10 +139,13 @@ def main(argv=None):
     except (DeckError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # figures that the model does not take, printed for the record
     delay = figures["delay"]
     for direction in ("rise", "fall"):
         print(f"comparator_delay_{direction}_s = {delay[f'comp_delay_{direction}_s']:.6g}")
         print(f"bridge_delay_{direction}_s = {delay[f'bridge_delay_{direction}_s']:.6g}")
+    for name in FIGURES["hold"]:
+        print(f"{name} = {figures['hold'][name]:.6g}")
     for key in KEYS[1:]:
         print(f"{key} = {params[key]:.9g}")
     args.out.parent.mkdir(parents=True, exist_ok=True)
