@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -72,15 +73,24 @@ def model_cycle(params_path, workdir):
     return value
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zaptrace.model_bench", description=__doc__)
     parser.parse_args(argv)
     try:
         cells = Cells()
         params_path = cells.run_dir / "params.json"
+        start = child_cpu()
         if model_params.main(["--out", str(params_path)]) != 0:
             return 1
+        blocks = child_cpu()
         first, second, transistors = transistor_cycle(cells, cells.run_dir / "transistors")
+        print(f"blocks_cpu_s = {blocks - start:.1f}")
+        print(f"transistor_cpu_s = {child_cpu() - blocks:.1f}")
         print(f"transistor_half1_s = {first:.9g}")
         print(f"transistor_half2_s = {second:.9g}")
         print(f"period_transistors_s = {transistors:.9g}")

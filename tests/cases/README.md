@@ -9,3 +9,6 @@ current. The damaged files are those that the reader must refuse.
 
 `wrdata_sample.dat` was written by ngspice 45 from `wrdata_sample.cir`, so that the reader is tested
 on the simulator's own layout; a test runs the deck again and compares.
+
+`model_deck/` holds a small deck with a header and a cell netlist in the layout that signoff hands
+to a command bench, for the test of the model bench's deck writer.
