@@ -142,7 +142,8 @@ is from ``signoff sim signoff/zaptrace.toml model --corner tt``; slow and fast a
      - 153 ns
      - 156 ns
 
-All block runs together take about 45 s of one core at tt. Most of it goes into the two analog-top
+All block runs together took 45 s of one core at tt alone, and 55 s (``blocks_cpu_s``) beside
+another run. Most of it goes into the two analog-top
 operating points of caps.sp and the one of gbw.sp (about 5 s each, all in dynamic gmin stepping)
 and into the comparator edges of the two ramp decks.
 
@@ -154,8 +155,7 @@ on DOFF as well (Coff 10 pF, Cref 15 pF, Cx 10 pF) and stop the run at the third
 OUT after the release. The first two intervals are the two halves of the offset channel's
 chopper cycle, the first with both hidden halves in it. The release is at 40 us; against 60 us
 the cycle moved by 28 ppm. At tt the run simulates 0.15 ms (the frame bench some 0.65 ms) and took
-187 s of one core in a copy with five more nodes saved, and the cycle is 105.647 us
-(56.872 us + 48.775 us).
+175 s of one core (``transistor_cpu_s``), and the cycle is 105.647 us (56.872 us + 48.775 us).
 
 With Cx 0 the model's frames do not decode, because its sensor channel is then shorter than half
 the offset channel and looks like a frame marker. With Cx 0 the transistor cycle was 0.34 %
@@ -164,9 +164,11 @@ longer (106.010 us), all of it in the first interval, which holds the hidden hal
 Model against transistors
 -------------------------
 
-A scratch copy of this branch with the model's files added (model branch at 0041c84) gave, with
-``signoff sim signoff/zaptrace.toml model --corner tt``, a model cycle of 107.517 us against
-105.647 us, so ``period_err_pct`` = 1.77, against the limit of 0.5. CMP saved in a copy of the
+A scratch copy of this branch (29c5e16) with the model's files added (model branch at 0041c84)
+gave, with ``signoff sim signoff/zaptrace.toml model --corner tt``, a model cycle of 107.517 us against
+105.647 us, so ``period_err_pct`` = 1.77, against the limit of 0.5. At fast it gave 109.400 us
+against 107.200 us, 2.05 %. The slow corner was not run, because the whole converter stops there
+with the NaN of doc/slow_corner_nan.rst. CMP saved in a copy of the
 transistor deck shows where the difference is:
 
 .. list-table::
