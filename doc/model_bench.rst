@@ -204,10 +204,19 @@ transistor deck shows where the difference is:
 
 The six ordinary halves agree within 0.31 %, and the two hidden halves are 1.04 us and 0.80 us
 shorter on transistors, which is nearly all of the difference (1.84 of 1.87 us). The likely
-cause, not yet shown by a run of its own: the S switch opens 153 ns after HOLD, when the Co ramp
-that starts with HOLD has moved S away from Vmid (by -41 mV and +12 mV in this run), so part of
-the Co charge stays on the SNS side of the switch, where the hold buffer takes it, and never
-reaches Cint. The model has no opening delay and no charge split at the switch, so its hidden
-halves carry the whole Co charge. To follow the transistors it would need the opening delay
+cause: the S switch opens 153 ns after HOLD, when the Co ramp that starts with HOLD has moved S
+away from Vmid (by -41 mV and +12 mV in this run), so part of the Co charge stays on the SNS side
+of the switch, where the hold buffer takes it, and never reaches Cint.
+
+A scratch deck outside the bench supports this (tt, zt_bias, zt_ota and zt_hold, 40 pF from SNS
+to ground, 10 pF on DRV, the integrator closed at DC through an inductor). It starts a high half
+at 2 us (DIR low, and Co1 falling or held) with HOLD low or high, and reads Vint 4 us later.
+Against the same half without HOLD, and after the halved I_int is taken out, HOLD left 0.16 pC
+less on Cint without the Co edge and 1.33 pC less with it. The 1.17 pC that goes with the Co edge
+is close to the 1.13 pC (1.04 us at 1.086 uA) that the opening hidden half of the transistor run
+lacks.
+
+The model has no opening delay and no charge split at the switch, so its hidden halves carry the
+whole Co charge. To follow the transistors it would need the opening delay
 (recorded above as ``hold_open_delay_s``) and the capacitance on the SNS side of the switch,
 which is ``cs_fixed_f - cs_hold_f`` plus the sensor and the cable.
