@@ -21,3 +21,6 @@ machine (OpenROAD 26Q2): the router's DRC report (`-output_drc`, empty when clea
 with the router's and the antenna checker's counts, and an antenna report, whose presence alone is
 checked. `route_three.log` repeats the counts as a rerun after antenna repair would, so that the last
 ones must be taken.
+
+`model_deck/` holds a small deck with a header and a cell netlist in the layout that signoff hands
+to a command bench, for the test of the model bench's deck writer.
