@@ -98,6 +98,13 @@ def test_first_cycle_known_answer():
     assert cycle == pytest.approx(sum(cases.MODEL_HALVES) * US, abs=1e-12)
 
 
+def test_first_cycle_measures_hidden_halves_at_full_current():
+    time, values = read_wrdata(CASES / "model_cycle_full_hold.dat", vectors=2)
+    first, second, cycle = first_cycle(time, values[0], values[1], cases.VDDD)
+    assert first == pytest.approx(cases.MODEL_HALVES_FULL_HOLD[0] * US, abs=1e-12)
+    assert cycle == pytest.approx(sum(cases.MODEL_HALVES_FULL_HOLD) * US, abs=1e-12)
+
+
 def test_first_cycle_refuses_cut_run():
     time, values = read_wrdata(CASES / "model_cycle_short.dat", vectors=2)
     with pytest.raises(WaveformError, match="2 rising edges"):

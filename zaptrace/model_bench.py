@@ -36,8 +36,10 @@ def first_cycle(time, out, rst_n, vddd):
     first, second = edges[1] - edges[0], edges[2] - edges[1]
 
     # Each interval holds two periods, and the first also both hidden halves at half current,
-    # so it is the longer one, by two Co halves (some 9 us at 10 pF).
-    if not second < first < 1.5 * second:
+    # so it is normally the longer one, by two Co halves (some 9 us at 10 pF). Hidden halves at
+    # full current make the two about equal, which must still be measured, so only a ratio past
+    # 1.5 either way is refused, as a frame marker beside a reference interval gives.
+    if not second / 1.5 < first < 1.5 * second:
         raise WaveformError(f"intervals {first * 1e6:.4f} and {second * 1e6:.4f} us after the "
                             "release are not the two halves of one chopper cycle")
     return first, second, first + second

@@ -426,12 +426,15 @@ SHIFT = 250e-6
 # The model bench's transistor run: the offset channel's two intervals after the release, the
 # run stopping just after the third edge; a run cut after the second edge must be refused.
 MODEL_HALVES = [57.0, 49.0]
+# hidden halves at full current: the first interval is the shorter one
+MODEL_HALVES_FULL_HOLD = [47.5, 49.0]
 
 
 def main():
     write_out("frames_basic.dat", HEAD + frames(4) + TAIL)
     write_out("model_cycle.dat", MODEL_HALVES, after=0.1)
     write_out("model_cycle_short.dat", MODEL_HALVES[:1], after=0.1)
+    write_out("model_cycle_full_hold.dat", MODEL_HALVES_FULL_HOLD, after=0.1)
     write_out("frames_cx0.dat", HEAD[:1] + [TOFF] + frames(4, tx=TOFF) + TAIL)
     for name, third in SWAPS.items():
         write_out(name, broken(third))
