@@ -6,16 +6,21 @@ vddd vddd 0 {vddd}
 ibias vdda ibias 2u
 rbias vdda ibias 20meg
 
-* comparator with the down-shifter on its output and the integrator OTA on Vmid, controls idle
+* comparator with the down-shifter on its output, controls idle
+* The integrator OTA is left out. With its output held by the ramp source it sat at a rail and
+* the runs stopped with "timestep too small" at node ibias at tt or slow, depending on the
+* maximum step. Vmid sees only its gate, which the wire load below stands for.
 xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
 xcomp vdda 0 vint vmid cmp_h ibias vbp zt_comp
 xls vddd vdda 0 0 0 0 0 0 0 0 0 0 cmp_h sel_off_h sel_ref_h sel_x_h drv_up_h co1_h co2_h dir_h
 + hold_h ret_h cmp_d zt_levelshift
-xota vdda 0 vmid s vint co1_h co2_h dir_h hold_h ibias vbp zt_ota
 
-* S held at Vmid; Vint follows Vmid plus the ramps, which overrides the integrator's output
-es sf 0 vmid 0 1
-vsense sf s 0
+* wire loads of the analog top on the bias lines and Vmid
+cw_ibias ibias 0 150f
+cw_vbp vbp 0 150f
+cw_vmid vmid 0 150f
+
+* Vint, Vmid plus the ramps
 ev vr 0 vmid 0 1
 .param t1=1u
 .param t2={t1 + 2*span/slope}
