@@ -8,19 +8,18 @@ XRfp vbp vbpf vss rhigh w=0.5u l=200u b=0
 XMFP vdda vbpf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
 
 * switch timing
-* The switches open about 150 ns after HOLD rises, once the Co ramp that starts with it has carried
-* Vint well past Vmid, so that the kick of the opening cannot cross the comparator's threshold
-* again. They close within a few ns of HOLD falling. The delay is one bias unit discharging a
-* small capacitor.
+* HOLD itself opens the S switch, within a few ns and before the transfer stage lets go of the
+* electrode, so that no part of the electrode's release reaches Cint. The buffer connects and
+* the return starts from hd0, which follows HOLD after a starved stage. They close within a few
+* ns of HOLD falling.
 XMH1P hab hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast pull-up, no delay at the fall
 XMH1N hab hold hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMH1S hs vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit, 2 uA
-XCh hab vss cap_cmim w=10u l=10u $ 0.15 pF
+XMH1S hs vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit, keeps the buffer well behind the switch
 XMH2P hd0 hab vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels limit the crowbar on the slow edge
 XMH2N hd0 hab vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* The S switch opens on hd0 or its short delay and closes only when both are low, and the buffer
-* connects only when both are high, so the two never conduct together.
+* The S switch opens on HOLD and closes only when HOLD and hd are both low, and the buffer
+* connects only when hd0 and hd are both high, so the two never conduct together.
 XMD1P hd1 hd0 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels, about 5 ns over four stages
 XMD1N hd1 hd0 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD2P hd2 hd1 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -29,9 +28,9 @@ XMD3P hd3 hd2 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMD3N hd3 hd2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD4P hd hd3 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD4N hd hd3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMO1P so hd0 vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR: S switch on
+XMO1P so hold vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR: S switch on
 XMO2P s_on hd so vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO1N s_on hd0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO1N s_on hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO2N s_on hd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO3P s_onb s_on vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO3N s_onb s_on vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
