@@ -8,17 +8,25 @@ XRfp vbp vbpf vss rhigh w=0.5u l=200u b=0
 XMFP vdda vbpf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
 
 * switch timing
-* HOLD itself opens the S switch, within a few ns and before the transfer stage lets go of the
-* electrode, so that no part of the electrode's release reaches Cint. The buffer connects and
-* the return starts from hd0, which follows HOLD after a starved stage. They close within a few
-* ns of HOLD falling.
+* The S switch opens within a few ns of HOLD rising, before the transfer stage lets go of the
+* electrode, so that none of the electrode's release reaches Cint. The buffer connects and the
+* return starts from hd0, which follows HOLD through a starved stage. Everything closes within a
+* few ns of HOLD falling.
 XMH1P hab hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast pull-up, no delay at the fall
 XMH1N hab hold hs vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMH1S hs vbnf vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one bias unit, keeps the buffer well behind the switch
 XMH2P hd0 hab vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels limit the crowbar on the slow edge
 XMH2N hd0 hab vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* The S switch opens on HOLD and closes only when HOLD and hd are both low, and the buffer
+* HOLD copy for the S switch
+* With HOLD itself on the NOR gates the hold bench's operating point at tt ends with NaN node
+* voltages. Which small edits converge there looks arbitrary, so rerun that bench after any change.
+XMF1P hfb hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF1N hfb hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMF2P hf hfb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF2N hf hfb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The S switch opens on hf and closes only when hf and hd are both low, and the buffer
 * connects only when hd0 and hd are both high, so the two never conduct together.
 XMD1P hd1 hd0 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channels, about 5 ns over four stages
 XMD1N hd1 hd0 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -28,18 +36,25 @@ XMD3P hd3 hd2 vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMD3N hd3 hd2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD4P hd hd3 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD4N hd hd3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMO1P so hold vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR: S switch on
-XMO2P s_on hd so vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMO1N s_on hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMO2N s_on hd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMO3P s_onb s_on vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO3N s_onb s_on vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO1P so hf vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NOR: S switch on
+XMO2P s_drive hd so vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO1N s_drive hf vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO2N s_drive hd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO3P s_driveb s_drive vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO3N s_driveb s_drive vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA1P c_onb hd0 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NAND: buffer connected, active low
 XMA2P c_onb hd vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA1N c_onb hd0 am vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA2N am hd vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA3P c_on c_onb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA3N c_on c_onb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* slow gate edges
+* Each gate follows its driver with about 5 ns, so both devices turn off together near mid-rail
+* and their channel charges largely cancel. With plain inverter edges the NMOS turned off first
+* and kicked Vint back across Vmid for a few ns.
+XRgn s_drive s_on vss rhigh w=0.5u l=20u b=0 $ about 55 kOhm
+XRgp s_driveb s_onb vss rhigh w=0.5u l=7u b=0 $ about 20 kOhm, a third for the PMOS gate
 
 * S switch, under 100 Ohm at mid-rail, 3.0 V, -40 C
 * The PMOS is three times the NMOS, so that their channel charges roughly cancel.
@@ -152,6 +167,8 @@ Xwl_xu xu vss cparasitic c=20f
 Xwl_xd xd vss cparasitic c=20f
 Xwl_s_on s_on vss cparasitic c=10f
 Xwl_s_onb s_onb vss cparasitic c=10f
+Xwl_s_drive s_drive vss cparasitic c=3f
+Xwl_s_driveb s_driveb vss cparasitic c=3f
 Xwl_c_on c_on vss cparasitic c=5f
 Xwl_c_onb c_onb vss cparasitic c=5f
 Xwl_vt vt vss cparasitic c=5f
@@ -175,6 +192,8 @@ Xwl_hd hd vss cparasitic c=3f
 Xwl_hs hs vss cparasitic c=3f
 Xwl_hab hab vss cparasitic c=3f
 Xwl_hd0 hd0 vss cparasitic c=3f
+Xwl_hf hf vss cparasitic c=3f
+Xwl_hfb hfb vss cparasitic c=3f
 Xwl_hd1 hd1 vss cparasitic c=3f
 Xwl_hd2 hd2 vss cparasitic c=3f
 Xwl_hd3 hd3 vss cparasitic c=3f
