@@ -8,8 +8,8 @@ XRfp vbp vbpf vss rhigh w=0.5u l=200u b=0
 XMFP vdda vbpf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate capacitor, about 1 pF
 
 * switch timing
-* The S switch opens within a few ns of HOLD rising, before the transfer stage lets go of the
-* electrode, so that none of the electrode's release reaches Cint. The buffer connects and the
+* The S switch opens within a few ns of HOLD rising, before the Co ramp has moved S, so that
+* the electrode's settling after the edge never reaches Cint. The buffer connects and the
 * return starts from hd0, which follows HOLD through a starved stage. Everything closes within a
 * few ns of HOLD falling.
 XMH1P hab hold vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast pull-up, no delay at the fall

@@ -84,7 +84,8 @@ zt_hold
 zt_hold contains three parts.
 
 - The S switch (48/144 um transmission gate) joins the SNS clamp's inner node sn to the
-  integrator's S while HOLD is low.
+  integrator's S while HOLD is low. Its gates are driven through 55 and 20 kOhm, so that both
+  devices turn off together.
 - A class-AB follower (a folded cascode with the integrator OTA's translinear output control)
   runs all the time in its own loop on its output bo, and reaches sn through a small
   transmission gate of a few hundred Ohm while HOLD is high. The follower is therefore settled
@@ -99,15 +100,29 @@ The timing inside zt_hold is fixed by the analog side alone, because HOLD ends a
 edge that nothing can predict.
 
 1. HOLD rises with the CMP edge, and I_int is halved at once.
-2. About 150 ns later, the S switch opens, and some 4 ns after that the follower connects. The
-   delay lets the Co ramp carry Vint well away from Vmid first, because the opening kicks S
-   by some 40 mV now that the sensor is off it. An earlier opening moved Vint back across Vmid
-   within the comparator's blanking.
-3. The return source starts 35 to 90 ns after the S switch has opened and runs for a one-shot
+2. The S switch opens 3 to 5 ns later, before the Co ramp has moved S, so that nothing the
+   electrode does after the edge reaches Cint. Its gates follow a copy of HOLD
+   through the two resistors, which take about 5 ns. With plain inverter edges the NMOS turned
+   off a few ns ahead of the PMOS, and the charge of that step moved Vint back across Vmid.
+3. The follower connects 16 to 22 ns after HOLD, behind a stage that discharges a node with one
+   bias unit.
+4. The return source starts 54 to 98 ns after the S switch has opened and runs for a one-shot
    of 4.2 to 4.4 us. The one-shot charges a capacitor from one bias unit to an inverter
    threshold near VDDA/2, so its length grows with VDDA, as the charge to be returned does.
-4. When HOLD falls, the return source is gated off at once (it has normally stopped some 4 us
-   earlier), the follower lets go within a few ns, and the S switch closes a few ns after that.
+5. When HOLD falls, the return source is gated off at once (it has normally stopped some 4 us
+   earlier), the follower lets go within 2 ns, and the S switch closes 4 to 6 ns after HOLD.
+
+Because the switch opens at the edge, the sensor is already off S when the Co ramp starts. S
+then carries little more than Cint and the two Co capacitors, and the Co driver's current pulls
+it by some 30 mV in the first 20 ns, before the OTA has taken that current over. Vint follows S
+through Cint, so for those 20 ns it moves back toward Vmid. In the frame bench at 100 pF it
+comes to within 0.1 mV of Vmid in every return up at tt, and crosses it by 2.8 mV at fast, 10 to
+15 ns after the edge (see the runs below). That is well inside the comparator's 340 ns of
+blanking, so the comparator cannot toggle there. In the block bench the same move is 16, 19 and
+25 mV at slow, tt and fast (the largest move of Vint against its Co step in the first 100 ns
+after HOLD, from the bench's waveforms), against 3 mV at tt when the switch opened 150 ns after
+HOLD. The margin could be won back by letting the Co driver's current rise over some tens
+of ns, or by more capacitance on S while HOLD is high. Neither has been tried.
 
 Block bench
 -----------
@@ -120,8 +135,8 @@ timed by the bench (VDDA Co/I_int, twice that when hidden) in the order hidden w
 two Co-only halves, return up, a Co-only half, hidden without a return, two Co-only halves,
 return down. The two hidden halves without a return give the static level of sn against S.
 
-The figures below are from the schematic, by ``signoff sim signoff/zaptrace.toml hold`` at each
-corner.
+The figures below are from the schematic, by ``signoff sim`` of this bench at each corner on
+dba8ea1 (run outside CI from a copy of the deck that also writes Vint, S and sn).
 
 .. list-table::
    :header-rows: 1
@@ -133,14 +148,14 @@ corner.
      - fast
    * - sn from its static level at the reconnection (mV)
      - 0.5
-     - 0.0015
-     - 0.0006
+     - 0.0018
+     - 0.0008
      - 0.0002
    * - electrode from its rail at the reconnection (mV)
      - 0.1
-     - 0.0037
-     - 0.0054
-     - 0.010
+     - 0.0047
+     - 0.0083
+     - 0.011
    * - static offset of sn to S (mV)
      - 5
      - 0.13
@@ -148,34 +163,34 @@ corner.
      - 0.32
    * - sn from S during a return (mV)
      - 300
-     - 189
-     - 139
-     - 163
+     - 192
+     - 142
+     - 145
    * - S from Vmid during a hidden half (mV)
      - 300
-     - 39
-     - 54
-     - 73
+     - 31
+     - 37
+     - 48
    * - charge from zt_hold into S while HOLD is high, with a return (fC)
      - 20
-     - 5.7
-     - 6.9
-     - 16.9
+     - 8.9
+     - 9.3
+     - 17.9
    * - the same without a return (fC)
      -
-     - 5.8
-     - 7.0
-     - 17.0
+     - 8.9
+     - 9.4
+     - 17.8
    * - S switch opening after HOLD rises (ns)
      -
-     - 153
-     - 153
-     - 156
+     - 5.0
+     - 3.9
+     - 2.7
    * - return start after the S switch opens (ns)
      - 20
-     - 86
-     - 58
-     - 35
+     - 98
+     - 72
+     - 54
    * - return on-time (us)
      - 4 to 4.5
      - 4.37
@@ -183,14 +198,14 @@ corner.
      - 4.24
    * - return end before HOLD falls (us)
      -
-     - 4.39
-     - 5.35
-     - 6.37
+     - 4.52
+     - 5.49
+     - 6.50
    * - supply of zt_hold while HOLD is low (uA)
      - 40
      - 36.1
      - 37.8
-     - 38.9
+     - 39.0
    * - S switch resistance at mid-rail (Ohm)
      - 100
      - 72
@@ -249,8 +264,8 @@ into SNS that ramps at 3.1 uA/s through zero near the middle of the frame. At tt
 (``signoff sim signoff/zaptrace.toml interference --corner tt``) M moves by 4.1 ppm.
 
 
-Open: the gain error that grows with Cx
----------------------------------------
+The gain error that grew with Cx
+--------------------------------
 
 With the hidden returns the ratio error at 100 pF rose from 0.014 % (A B A B, whole run on
 33101da) to 0.373 % at tt and 0.425 % at fast (whole runs on 763278f and c230cd2), while it
@@ -304,16 +319,105 @@ starts the first such half (outside CI), shows the electrode leaving its rail as
 stage turns off: DRV_UP falls 5 ns after the edge, the electrode dips by 10.7 mV at 50 ns and is
 still 6.2 mV below the rail at 150 ns, when the S switch opens, while S follows it down by some 20
 mV. With the switch closed, 100 pF times that dip is charge through Cint, and it falls in the next
-channel's opening half. The fix is to open the S switch before the transfer stage lets go of the
-electrode, or to let go without a kick; the 150 ns delay of the opening is there to keep the
-opening's own kick from crossing the comparator's threshold again (see the timing above), so both
-have to be solved together, in zt_hold and zt_xfer, with a review of the change.
+channel's opening half. Note that zt_xfer hands over from one half to the other only 0.6 us
+after DRV_UP, so the stage still holds the electrode during those 150 ns. The dip is more likely
+S's own move (the Co ramp pulls S by some 20 mV while the sensor is on it) coupled through Cx,
+which the drive path then settles back with its resistance and Cx. No run has separated the two,
+and opening the switch at the edge removes both.
 
 One scratch run tested the mechanism (outside CI, not built into the cells): the same 100 pF deck
 with zt_hold's delay capacitor Ch cut from 0.15 pF to about 6 fF, so that the S switch opens
 within a few ns of the edge. The opening half that returns the 100 pF electrode then lasted
 9.4528 us against 9.4065 us for the one that returns the offset electrode, 0.046 us apart, where
-the cell as drawn gives 8.1725 and 7.8398 us, 0.333 us apart (the frame deck at Cx 100 pF and tt, run
-to 312 and 305 us). Every hidden half grew by about 1.3 us, the opening's own kick, which is alike in every
-channel; whether that kick still crosses the comparator's threshold within blanking at every
-corner, the reason for the delay, was not checked.
+the cell as drawn gives 8.1725 and 7.8398 us, 0.333 us apart (the frame deck at Cx 100 pF and tt,
+run to 312 and 305 us).
+
+Opening at the edge
+-------------------
+
+zt_hold now opens the S switch from a copy of HOLD, 3 to 5 ns after it rises, and the 150 ns
+delay is gone (see the timing above). We ran it at Cx = 100 pF, outside CI, each run with
+``signoff sim`` on a copy of ``signoff/zaptrace.toml`` that holds only the bench in question, on
+the extracted core with every other block as its schematic. The frame deck ran with
+``--at cx=100e-12`` and its frames check given that Cx; the ratio deck ran with the same
+``--at``. The halves are split at the channel boundaries of OUT as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before, tt
+     - dba8ea1, tt
+     - dba8ea1, fast
+   * - hidden half returning down, offset / reference / sensor channel (us)
+     - 8.1725 / 7.8398 / 7.8563
+     - 9.7548 / 9.7523 / 9.7541
+     - 9.3486 / 9.3469 / 9.3480
+   * - hidden half returning up, offset / reference / sensor channel (us)
+     - 8.2073 / 8.2144 / 8.4439
+     - 9.9258 / 9.9223 / 9.9207
+     - 9.5867 / 9.5820 / 9.5807
+   * - M from OUT (ideal 6.666667), error
+     - 6.6915, 0.373 %
+     - 6.66815, 0.022 %
+     - 6.66831, 0.025 %
+   * - Vint crossings of Vmid in one half, edges_max
+     - 1
+     - 1
+     - 1
+   * - Vint closest to Vmid within 340 ns of a hidden half's edge, on its own side (mV)
+     - 13.3
+     - 0.0
+     - -2.8
+   * - Vint, highest and lowest (V)
+     - 2.6194 and 0.6703
+     - 2.6195 and 0.6703
+     - 2.8579 and 0.7373
+   * - S from Vmid, largest (mV)
+     - 55
+     - 37
+     - 48
+   * - charge through the S switch during one HOLD, s_switch_fc (fC)
+     - 11.4
+     - 0.0
+     - 0.0
+   * - shortest half (us)
+     - 4.685
+     - 4.686
+     - 4.545
+
+The first column is the cell before this change (the run in the section above). The fast
+column is the same frame run at the fast corner. The closest approach of Vint to Vmid is taken
+from the saved waveforms, not printed by the bench. It falls in the returns up, 10 to 15 ns after
+the edge. At fast, Vint crosses 2.8 mV past Vmid there and comes back within 15 ns, which
+edges_max does not count because it counts crossings with 5 mV of hysteresis. That is far
+inside the comparator's blanking, and no half ended early.
+
+The opening halves that return the 100 pF electrode are now within 2.5 ns of the others, and the returns up
+within 5.1 ns, where they were 333 and 230 ns longer. Every hidden half is 1.5 to 1.9 us longer
+than before, alike in all three channels within those few ns, so it cancels in M. Both frames
+after the release decode.
+
+The charge through the S switch now reads zero because the window of that figure starts when the
+NMOS gate crosses VDDA/2, and with the slow gate edges both devices are off by then. What passes
+while they turn off is in the block bench's figure above (9.3 fC at tt).
+
+A first version (0ca2245) drove the switch gates from HOLD with plain inverter edges. In the same
+frame run it gave the same half lengths (9.7581 / 9.7552 / 9.7575 and 9.9331 / 9.9289 / 9.9272
+us, M 6.66822), but the NMOS turned off before the PMOS, and Vint went back across Vmid by 4.2
+mV in the opening halves and 6.4 mV in the returns up, within 10 ns of the edge. The comparator
+did not toggle (50 halves, the same shortest half), but edges_max was 3 and the charge through the
+switch 22.7 fC. That netlist also stopped the block bench at tt with NaN node voltages in its
+operating point. So did the slow edges with HOLD itself on the NOR gates, and a copy of HOLD
+without the slow edges. Only the netlist with both started at all three corners. Which small
+edits converge there looks arbitrary, so the block bench must be rerun after any change to
+zt_hold.
+
+The ratio bench at Cx = 100 pF gives an error of M of 0.0223 % at tt and 0.0246 % at fast on
+dba8ea1, against 0.373 % and 0.425 % before (whole runs on 763278f and c230cd2). M changes by
+0.7 and -4.9 ppm between the two frames of those runs. Both are the nominal runs of
+``signoff sim CONFIG ratio --corner tt --at cx=100e-12``, with fast in place of tt. Their
+mismatch samples were stopped, and the slow corner was not run (doc/slow_corner_nan.rst). At
+the small end, the same bench at tt with ``--samples 0`` gives 0.0075 % at 2 pF and 0.0011 % at
+10 pF, against 0.032 % and 0.012 % in CI's whole run on c230cd2, with M changing by -18 and -10
+ppm between the two frames.

@@ -68,13 +68,21 @@ the README's results table names.
    * - Hidden returns (zt_hold)
      - S switch 48/144 um (72 Ohm at 3.0 V, -40 C). Class-AB follower from S in its own loop,
        reaching the sense pin through a small transmission gate of a few hundred Ohm. Return
-       source of 300 uA up and 330 uA down (ss, -40 C), started some 35 to 90 ns after the S
+       source of 300 uA up and 330 uA down (ss, -40 C), started some 55 to 100 ns after the S
        switch opens and on for a one-shot of 4.2 to 4.4 us
      - The follower runs all the time, so it is settled when HOLD rises, and the series gate
        keeps its loop stable from 0 to 420 pF on the pin. HOLD ends at a comparator edge that
        the analog side cannot predict, so the return source has a one-shot whose on-time
        grows with VDDA, as the charge to be returned does. The design note on the hidden
        returns gives the sequence and the block bench's figures.
+   * - S switch opening at the comparator edge
+     - The S switch opens 3 to 5 ns after HOLD rises, its gates driven from a copy of HOLD
+       through 55 and 20 kOhm of rhigh; the follower connects 16 to 22 ns after HOLD
+     - With the switch opening 150 ns after the edge, the electrode about to be returned moved
+       charge through Cint in proportion to its capacitance, a gain error of 0.37 % at 100 pF
+       (tt). The slow gate edges turn both devices off together, because a
+       step of channel charge from the NMOS alone moved Vint back across Vmid. The design note
+       on the hidden returns gives the runs.
    * - Comparator reference on the quiet side
      - Vmid drives the first-stage input device on the diode side, Vint the one on the output
        side; the output buffer takes the latch's other node
