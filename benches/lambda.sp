@@ -4,12 +4,13 @@
 .param tstop={trst + 1.5*kframe*(4*cframe + 5*c1)}
 .tran 20n {tstop} 0 1u
 
-* Two capacitors of c1 join Cx, ca at the start of frame 2 and cb at the start of frame 3. While one
-* waits, followers hold its plates at SNS and DX, so it carries the charge it will carry in place.
-* It moves over break before make as its control ramps up over tjoin, after the Co step of the
-* offset channel's first half has passed the integrator, while DX is unselected.
-Ajoin [frame2 frame3] [join_a join_b] join_dac
-.model join_dac dac_bridge out_low=0 out_high=1 t_rise={tjoin} t_fall={tjoin}
+* Two capacitors of c1 join Cx, ca for frame 2 and cb for frame 3. While one waits, followers hold
+* its plates at SNS and DX, so it carries the charge it will carry in place.
+* Each joins in the last half of the frame before its own (A2l of the sensor channel), once DX has
+* risen to within 20 mV of VDDA, over break before make as its control ramps up over tjoin. The
+* hidden half that opens the next frame then returns DX and holds SNS with the capacitor in place.
+* A join at the start of the frame, after that half, left the half as long as at the old Cx, some
+* 25 ns per pF, and M of that frame low by 2700 ppm at 5 pF (doc/failures/lambda_settling.rst).
 esense sense_copy 0 sns_e 0 1
 edrive drive_copy 0 dx_e 0 1
 
@@ -29,12 +30,39 @@ cb cb_drive cb_sense {c1}
 .model wait_switch sw vt=-0.8 vh=0.01 ron=1 roff=1e12
 .model join_switch sw vt=0.9 vh=0.01 ron=1 roff=1e12
 
+* join timing
+* A2l of the sensor channel is the only half with SEL_X and CO1 high and HOLD low. The flops are
+* clocked by DX reaching its rail, by which time the sequencer's outputs are steady, and each
+* holds its 1 once set.
+Ajoin_in [sel_x co1 hold] [sel_x_j co1_j hold_j] fc_adc
+Ajoin_hold hold_j hold_n_j fc_inv
+edx_top dx_top 0 dx_e vdda 1
+Adx_top [dx_top] [dx_high] dx_adc
+.model dx_adc adc_bridge in_low=-20m in_high=-20m
+Aarm_a [sel_x_j co1_j hold_n_j frame1 frame2_n] arm_a join_and
+Aarm_b [sel_x_j co1_j hold_n_j frame2 frame3_n] arm_b join_and
+.model join_and d_and
+Akeep_a [arm_a joined_a] next_a join_or
+Akeep_b [arm_b joined_b] next_b join_or
+.model join_or d_or
+Ajoined_a next_a dx_high zero_fc clear_fc joined_a joined_a_n fc_dff
+Ajoined_b next_b dx_high zero_fc clear_fc joined_b joined_b_n fc_dff
+Ajoin [joined_a joined_b] [join_a join_b] join_dac
+.model join_dac dac_bridge out_low=0 out_high=1 t_rise={tjoin} t_fall={tjoin}
+
+* Segment marks for the post script: each rises with SEL_OFF at the start of the frame that its
+* capacitor has joined, so it lies in that frame's first interval. A join that never happened
+* leaves its mark low, and the script stops.
+Aseg_a joined_a sel_off_fc zero_fc clear_fc seg_a_d seg_a_n fc_dff
+Aseg_b joined_b sel_off_fc zero_fc clear_fc seg_b_d seg_b_n fc_dff
+Aseg [seg_a_d seg_b_d] [seg_a seg_b] fc_dac
+
 .control
-save v(out) v(rst_n) v(join_a) v(join_b) v(mark5)
+save v(out) v(rst_n) v(seg_a) v(seg_b) v(mark5)
 stop when v(mark5) > 0.99
 run
 * full precision, so that the short steps near a switching event keep distinct times
 set numdgt=15
-wrdata out.txt v(out) v(rst_n) v(join_a) v(join_b)
+wrdata out.txt v(out) v(rst_n) v(seg_a) v(seg_b)
 .endc
 .end
