@@ -171,8 +171,11 @@ Third round
      - Nothing orders the return source after the S switch; 0.5 ns of overlap leaks a
        channel-dependent 0.18 pC into Cint at 2 pF.
      - serious
-     - zt_hold opens the S switch about 150 ns after HOLD rises and starts the return 35 to
-       90 ns later. When HOLD falls the return is gated off at once, and the S switch closes
-       a few ns after the follower has let go.
+     - zt_hold opens the S switch 3 to 5 ns after HOLD rises, connects the buffer 16 to 22 ns
+       after HOLD and starts the return 54 to 98 ns after the opening (hold bench, slow to
+       fast). When HOLD falls the return is gated off at once, and the S switch closes a few
+       ns after the buffer has let go. The opening was first about 150 ns after HOLD, which let
+       the electrode's start and the Co step reach Cint (doc/hidden_returns.rst).
      - hold bench (return start after the switch opens); frame prints s_switch_fc, the
-       largest charge through the S switch during one HOLD
+       largest charge through the S switch during one HOLD (with the slow gate edges it reads
+       about 0, and the hold bench's charge into S, 9 to 18 fC, is the figure that counts)
