@@ -9,8 +9,9 @@
 * Each joins in the last half of the frame before its own (A2l of the sensor channel), once DX has
 * risen to within 20 mV of VDDA, over break before make as its control ramps up over tjoin. The
 * hidden half that opens the next frame then returns DX and holds SNS with the capacitor in place.
-* A join at the start of the frame, after that half, left the half as long as at the old Cx, some
-* 25 ns per pF, and M of that frame low by 2700 ppm at 5 pF (doc/failures/lambda_settling.rst).
+* A join at the start of the frame, after that half, left the half at its length for the old Cx (it
+* shortens by some 25 ns per pF on SNS), and M of that frame low by 2700 ppm at 5 pF
+* (doc/failures/lambda_settling.rst).
 esense sense_copy 0 sns_e 0 1
 edrive drive_copy 0 dx_e 0 1
 

@@ -34,7 +34,7 @@ Runs
 All runs are scratch copies of the lambda deck, run with ``signoff sim CONFIG BENCH --corner tt``
 and a configuration holding the models configuration's library, cell and spice settings, on
 commit ab53e0d (the cells are those of c230cd2), tt, extracted zt_core with the other blocks as
-schematics. The last two use the lambda and cable decks of this change. The lambda runs saved the
+schematics. The last three use the lambda and cable decks of this change. The lambda runs saved the
 nodes listed below, and every run printed M of every frame.
 
 .. list-table::
@@ -64,6 +64,10 @@ nodes listed below, and every run printed M of every frame.
      - M per frame: 0.000135469, 0.333398177, 0.333380886, 0.666751697, 0.666749322. The post
        script gives m1 0.333380886, m12 0.666749322, lambda +184.5 ppm and dm_ppm -3.6. Each
        join carries under 0.1 fC through the switch on SNS, with DX within 0.11 mV of VDDA.
+   * - lambda bench as changed, c1 = 5 pF
+     - ``signoff sim`` of benches/lambda.sp itself, with its post script
+     - M per frame: 0.000136100, 0.333396971, 0.666752187, 0.666749688; lambda +137.8 ppm and
+       dm_ppm -3.7
    * - cable with the new join
      - the cable bench as changed below, Cx 10 pF
      - M 0.666756356, 0.666789806, 0.666789640; shift_pct 0.004992 and dm_ppm -0.25. The old
@@ -104,15 +108,18 @@ at I_int/2. At that decision the comparator's filtered PMOS bias is 0.96 mV away
 after the long half, after being 7.1 mV away 4 us earlier (it recovers with about 2 us), and the
 cascode gate vcin differs by 1.07 mV. The comparator's second-stage load (M6) takes its bias from
 that filtered node, so the swing of o2 at every edge may reach the first stage's tail and
-hysteresis current through M6's gate-drain capacitance. No run has yet told which of the two
-nodes moves the threshold. The join from 5 to 10 pF follows an A2l of 11.8 us rather than 19 us
-and leaves 0.3 ns.
+hysteresis current through M6's gate-drain capacitance. A scratch run with only that gate moved
+to the unfiltered vbp (the new lambda deck, frames 1 to 3) bears this out. The first frame at
+5 pF came within 9.0 ppm of the next, A1h within 0.3 ns, the Vint offset in A1h fell to 22 uV and
+the filtered bias at the decision to 0.11 mV, while vcin still differed by 0.24 mV. M there was
+0.000091410, 0.333384034 and 0.333381022. The join from 5 to 10 pF follows an A2l of 11.8 us
+rather than 19 us and leaves 0.3 ns.
 
 This memory is part of the converter, not of the bench. In steady state the offset channel's A1h
 always follows the sensor's A2l, so Toff carries a term that depends on Cx until the sensor halves
 are long enough to saturate it. The bench can't remove it: a frame at the new Cx must follow the
-last half of the old one. With one frame at c1, as in the bench, lambda comes out near +133 ppm
-from the run above (frame 2 as m1) against +184.5 ppm with m1 from the second frame.
+last half of the old one. With one frame at c1, as in the bench, lambda came out at +137.8 ppm,
+against +184.5 ppm with m1 taken from a second frame at c1.
 
 M0 is the first frame after the release. In the 5 pF run without a join that frame was 56 ppm
 above the next, mostly from A1h of the offset channel (1.4 ns), while gp relaxed by 0.24 mV after
@@ -121,4 +128,8 @@ lambda at 5+5 pF.
 
 Not run: the pair 75+75 pF with the new join (at CI's old join the first frame after the 75 pF
 join was 1530 ppm off, and the hidden halves there also return a large electrode, see
-``doc/hidden_returns.rst``), other corners, and a run that tells the comparator's bias from vcin.
+``doc/hidden_returns.rst``) and other corners. The vbp experiment is not a proposal as it stands,
+because the comparator once coupled into the OTA through a shared bias line
+(``doc/failures/comparator_bias_coupling.rst``). A local bias for M6, as the Co drivers have in
+zt_ota, would keep o2's swing off both lines, and needs the loop and ota benches as well as a
+lambda run.
