@@ -34,7 +34,7 @@ Runs
 All runs are scratch copies of the lambda deck, run with ``signoff sim CONFIG BENCH --corner tt``
 and a configuration holding the models configuration's library, cell and spice settings, on
 commit ab53e0d (the cells are those of c230cd2), tt, extracted zt_core with the other blocks as
-schematics. The last three use the lambda and cable decks of this change. The lambda runs saved the
+schematics. The last three use the lambda and cable decks of this change. The scratch runs saved the
 nodes listed below, and every run printed M of every frame.
 
 .. list-table::
