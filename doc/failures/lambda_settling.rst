@@ -31,11 +31,11 @@ lands). With Tref - Toff = 88.3 us this lowers M by (1 - M) 120 ns / 88.3 us, wh
 Runs
 ----
 
-All runs are scratch copies of the lambda deck, run with ``signoff sim CONFIG BENCH --corner tt``
-and a configuration holding the models configuration's library, cell and spice settings, on
-commit ab53e0d (the cells are those of c230cd2), tt, extracted zt_core with the other blocks as
-schematics. The last three use the lambda and cable decks of this change. The scratch runs saved the
-nodes listed below, and every run printed M of every frame.
+Every run used ``signoff sim CONFIG BENCH --corner tt`` with a configuration holding the models
+configuration's library, cell and spice settings, on commit ab53e0d (the cells are those of
+c230cd2), tt, extracted zt_core with the other blocks as schematics. The first four are scratch
+copies of the lambda deck that saved the nodes listed below. The last three use the lambda and
+cable decks of this change. Every run printed M of every frame.
 
 .. list-table::
    :header-rows: 1
