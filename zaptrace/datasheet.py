@@ -201,17 +201,28 @@ def plot_records(records, rows, values, spec_dir, out, pyplot):
     figure.savefig(out / "period_cx.png", dpi=90)
     pyplot.close(figure)
 
-    figure, axis = pyplot.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        color, marker = CORNER_STYLE[corner]
+    def curves_and_points(axis, model_curve, points, scale):
+        for corner in CORNERS:
+            color, marker = CORNER_STYLE[corner]
+            x, y = model_curve(corner)
+            axis.semilogx(x * 1e12, y, color=color, linewidth=0.8, label=f"model, {corner}")
+            at_corner = sorted((c, v) for where, c, v in points if where == corner)
+            if at_corner:
+                c, v = zip(*at_corner)
+                axis.semilogx(scale * np.array(c) * 1e12, v, marker, color=color,
+                              label=f"transistors, {corner}")
+
+    def model_error(corner):
         model = read_records(records / f"model_m_{corner}.csv", ["cx_f", "cp1_f", "m_error_ppm"])
         keep = model["cp1_f"] == 0
-        axis.semilogx(model["cx_f"][keep] * 1e12, np.abs(model["m_error_ppm"][keep]) * 1e-4, color=color,
-                      linewidth=0.8, label=f"model, {corner}")
-        points = [(c, v) for where, c, v in ratio_points if where == corner]
-        if points:
-            c, v = zip(*sorted(points))
-            axis.semilogx(np.array(c) * 1e12, v, marker, color=color, label=f"transistors, {corner}")
+        return model["cx_f"][keep], np.abs(model["m_error_ppm"][keep]) * 1e-4
+
+    def model_lambda(corner):
+        model = read_records(records / f"model_lambda_{corner}.csv", ["pair_total_f", "lambda_ppm"])
+        return model["pair_total_f"], model["lambda_ppm"]
+
+    figure, axis = pyplot.subplots(figsize=(6, 3.6))
+    curves_and_points(axis, model_error, ratio_points, 1)
     axis.axhline(by_name["ratio_error"]["max"], color="black", linewidth=0.6, linestyle="--")
     axis.set_xlabel("Cx (pF), Cref 15 pF")
     axis.set_ylabel("|M Cref/Cx - 1| (%)")
@@ -222,15 +233,7 @@ def plot_records(records, rows, values, spec_dir, out, pyplot):
     pyplot.close(figure)
 
     figure, axis = pyplot.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        color, marker = CORNER_STYLE[corner]
-        model = read_records(records / f"model_lambda_{corner}.csv", ["pair_total_f", "lambda_ppm"])
-        axis.semilogx(model["pair_total_f"] * 1e12, model["lambda_ppm"], color=color, linewidth=0.8,
-                      label=f"model, {corner}")
-        points = [(c, v) for where, c, v in lambda_points if where == corner]
-        if points:
-            c, v = zip(*sorted(points))
-            axis.semilogx(2 * np.array(c) * 1e12, v, marker, color=color, label=f"transistors, {corner}")
+    curves_and_points(axis, model_lambda, lambda_points, 2)
     for bound in (by_name["nonlinearity"]["min"], by_name["nonlinearity"]["max"]):
         axis.axhline(bound, color="black", linewidth=0.6, linestyle="--")
     axis.set_xlabel("pair total c + c (pF)")
