@@ -40,9 +40,19 @@ clean:
 check: setup all tables
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
-	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    echo "== signoff run $$config"; signoff run $$config; \
-	done
+	@# The configurations run side by side, each in its own folder, so that the interference
+	@# row's long run does not wait for the rows of the main one (doc/ci_time.rst).
+	@mkdir -p build/check; runs=""; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	failed=0; \
+	for run in $$runs; do \
+	    if wait $${run%%:*}; then code=0; else code=$$?; failed=1; fi; \
+	    echo "== signoff run signoff/$${run#*:}.toml (exit $$code)"; cat build/check/$${run#*:}.log; \
+	done; \
+	exit $$failed
 
 # the main job: the whole converter at the typical corner, printing M for the default sensor
 .PHONY: demo setup

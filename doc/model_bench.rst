@@ -164,6 +164,39 @@ longer (106.010 us), all of it in the first interval, which holds the hidden hal
 Model against transistors
 -------------------------
 
+Since zt_hold opens the S switch at the edge of a hidden half (``doc/hidden_returns.rst``), the
+model and the transistors agree at every corner. The whole ``.ci/run`` on a clean clone of
+2929311 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - period_err_pct
+   * - tt
+     - 107.457 us
+     - 107.517 us
+     - 0.056
+   * - slow
+     - 105.586 us
+     - 105.666 us
+     - 0.076
+   * - fast
+     - 109.400 us
+     - 109.401 us
+     - 0.001
+
+At the slow corner this short run is the only whole-converter run of CI that goes through, the
+others stop with the NaN of doc/slow_corner_nan.rst. The planted fault that ties the OTA's HOLD
+input low in the analog top runs the hidden halves at full current on transistors only, since the
+block run drives HOLD itself. It gave 11.3 % at tt before the change to zt_hold
+(``signoff sim`` on a patched copy of 6f95106, outside CI).
+
+Before that change
+------------------
+
 A scratch copy of this branch (29c5e16) with the model's files added (model branch at 0041c84)
 gave, with ``signoff sim signoff/zaptrace.toml model --corner tt``, a model cycle of 107.517 us against
 105.647 us, so ``period_err_pct`` = 1.77, against the limit of 0.5. At fast it gave 109.400 us
@@ -217,6 +250,6 @@ is close to the 1.13 pC (1.04 us at 1.086 uA) that the opening hidden half of th
 lacks.
 
 The model has no opening delay and no charge split at the switch, so its hidden halves carry the
-whole Co charge. To follow the transistors it would need the opening delay
-(recorded above as ``hold_open_delay_s``) and the capacitance on the SNS side of the switch,
-which is ``cs_fixed_f - cs_hold_f`` plus the sensor and the cable.
+whole Co charge. Rather than give the model a switch delay, zt_hold now opens the switch at the
+edge, which also removed the growth of the hidden halves with the returned electrode's
+capacitance. The bench still records ``hold_open_delay_s``.
