@@ -39,41 +39,39 @@ results. The analog top zaptrace_cap holds zt_core, zt_hold, zt_ota, zt_comp, zt
 
 ## Results
 
-The figures below come from CI's whole run on commit c230cd2 (`.ci/run` on a clean clone, 102
-minutes on 8 cores, 650 CPU-minutes; `doc/ci_time.rst`), with the chop order A B B A and its hidden
-returns. Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V,
-125 C, bcs passives). Every transistor row simulates the extracted zt_core with every other block
-as its schematic.
+The figures below come from a whole `.ci/run` on a clean clone of commit 2929311, run outside
+CI's own job (`doc/ci_time.rst`). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
+passives) and fast (ff, 3.6 V, 125 C, bcs passives). Every transistor row simulates the extracted
+zt_core with every other block as its schematic. `doc/datasheet.rst` has every row with its worst
+figure at each corner, and the plots.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function (frames decoded, M within 2 %) | at least 2 | 2 | no value | 2 | slow stops (pending) |
-| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.032, 0.012, 0.373 % | no value | 0.072, 0.019, 0.425 % | slow stops (pending) |
-| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.091, 0.019, 0.382 % | | | met |
-| lambda, 5+5 and 75+75 pF | within 200 ppm | +2913, -6269 ppm | no value | +3208, -6413 ppm | missed (pending) |
-| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.0050 % | no value | 0.0083 % | slow stops (pending) |
+| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.0075, 0.0011, 0.022 % | no value | 0.0039, 0.0005, 0.025 % | slow stops (pending) |
+| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.0088, 0.0015, 0.0231 % | | | met |
+| lambda, 5+5 and 75+75 pF | within 200 ppm | +142, -148 ppm | no value | +26, -107 ppm | slow stops (pending) |
+| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.00053 % | no value | 0.00019 % | slow stops (pending) |
 | loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | worst 58.1 deg | worst 56.5 deg | worst 59.7 deg | met |
 | OTA phase margin | at least 45 deg | 60.6 deg | 61.5 deg | 59.0 deg | met |
-| jitter over a chopper cycle at 10 pF | at most 50 ppm | 31.4 ppm | 27.0 ppm | 38.9 ppm | met |
-| supply current at tt | at most 400 uA | 197.8 uA | | | met |
+| jitter over a chopper cycle at 10 pF (estimate from .noise) | at most 50 ppm | 31.4 ppm | 27.0 ppm | 38.9 ppm | met |
+| supply current at tt | at most 400 uA | 198.9 uA | | | met |
+| model period against transistors at 10 pF | at most 0.5 % | 0.056 % | 0.076 % | 0.001 % | met |
+| model lambda over pairs 1 to 300 pF (stretch, model) | within 200 ppm | -0.001 ppm | +0.002 ppm | -0.029 ppm | met |
+| sequencer bench around the model | 0 failures | 0 | | | met |
 | reset test of the sequencer (Icarus) | 0 unknown outputs | 0 | | | met |
-| interference (own row), Cx 100 pF | at most 20 ppm | 29.5 ppm | | | missed (pending) |
-| OpenROAD flow of the sequencer, 5 % derate | 0 violations, slack at least 0 | 0 | 0.380 ns | 0.127 ns | met, outside the whole run |
-| logic bench around the model | 0 failures | 0 | | | needs the model |
-| model period | | | | | not built yet |
+| sequencer through ORFS, 5 % derate | 0 violations, slack at least 0 | 0 | 0.380 ns | 0.127 ns | met |
+| interference (own row, signoff/interference.toml), Cx 100 pF | at most 20 ppm | 28.8 ppm | | | missed (pending) |
 
 "No value" means that ngspice stopped with "timestep too small" because the solution turned NaN;
 `doc/slow_corner_nan.rst` traces it to three current terms of the kit's PSP103 cards and to
-ngspice's OSDI retry, which starts from the failed iterate. The ratio error at 100 pF comes almost
-entirely from the two hidden halves that return the 100 pF electrode, which the electrode's dip
-as the transfer stage lets go lengthens (`doc/hidden_returns.rst`). Outside CI, the block benches
-met their rows at the crossings of the specification's ranges (`doc/crossings.rst`), and zt_hold's
-return down was still incomplete 70 us after a supply ramp at the slow corner
-(`doc/failures/hold_startup.rst`).
-The flow and logic bench figures of the sequencer are from single runs described in
-`doc/sequencer.rst`, not from a whole CI run. The flow's row gives its violations under tt and its
-slack at the slow and fast libraries under slow and fast; signoff judges all three at tt.
-`signoff/pending` lists every row that is not met and every part that is not built yet.
+ngspice's OSDI retry, which starts from the failed iterate. Only the model bench's short run
+(to the end of the first chopper cycle) went through at the slow corner. The sequencer's flow
+gives its violations under tt and its slack at the slow and fast libraries under slow and fast;
+signoff judges all three at tt. The four planted faults (an OTA Miller capacitor, the OTA's HOLD
+input tied low in the analog top, HOLD released one CMP edge late in the sequencer, and a
+missing via in zt_core's layout) are each caught by their rows. `signoff/pending` lists every row
+that is not met and every part that is not built yet.
 
 ## Tools
 
