@@ -43,7 +43,8 @@ The figures below come from a whole `.ci/run` on a clean clone of commit 2929311
 CI's own job (`doc/ci_time.rst`). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
 passives) and fast (ff, 3.6 V, 125 C, bcs passives). Every transistor row simulates the extracted
 zt_core with every other block as its schematic. `doc/datasheet.rst` has every row with its worst
-figure at each corner, and the plots.
+figure at each corner, and the plots. The interference row comes from `signoff run
+signoff/interference.toml` on the same netlist, run on its own.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
