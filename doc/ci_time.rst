@@ -48,8 +48,8 @@ Whole runs
        since. The runs that went through took 18 to 31 minutes; every whole-converter run at the
        slow corner stopped with the NaN (1 to 20 minutes). The runs started in the order of the
        benches, so the lambda runs (28 to 31 minutes where they went through) started an hour
-       in and set the end; the benches are now listed longest first, which is not measured in
-       a whole run yet.
+       in and set the end; the benches were then listed longest first, which did not move
+       them (the runs start in the order of the rows).
        Two earlier whole runs were stopped part way: the one on 2e1af7a for the change to the
        sequencer's output drive, and the one on 04937c7 when its tt runs at 2 pF (nominal and
        one sample) stopped during the supply ramp, which led to the sequenced supplies.
@@ -61,6 +61,21 @@ Whole runs
        and the order in which the runs ended are not known. It was 6.5 minutes shorter than
        the run on c230cd2, which shared the machine with outside runs for part of its time, so
        the gain from the order is not separated from that.
+   * - zt_hold opening at the edge, the model, its block runs and fault, the sequencer's bench
+       and flow, ``.ci/run`` on a clean clone of commit 2929311
+     - 126 min
+     - 766 CPU-min
+     - 8 cores, shared with outside runs (two in the first 30 minutes, one in the last 20).
+       SIGNOFF FAIL: the planted
+       model fault's slow run stopped with the NaN (listed since), and the interference row was
+       still under the main configuration's name. The runs start in the order of the rows, not
+       of the benches: the lambda runs started at 57 to 64 minutes and ended at 95 to 102, and
+       the interference bench, whose two 100 pF transients run one after the other in one ngspice
+       run, started at 101 minutes, after every other row, and ended at 118. The faults took the
+       last 7 minutes. The interference row is now a configuration of its own
+       (``signoff/interference.toml``) that ``make check`` runs beside the main one, so it starts
+       at once. Alone on the machine it took 18 minutes. That change is not measured in a whole
+       run yet; from the times above it should bring the run to about 110 minutes.
 
 Where the time goes
 -------------------
