@@ -66,8 +66,8 @@ Whole runs
      - 126 min
      - 766 CPU-min
      - 8 cores, shared with outside runs (two in the first 30 minutes, one in the last 20).
-       SIGNOFF FAIL: the planted
-       model fault's slow run stopped with the NaN (listed since), and the interference row was
+       SIGNOFF FAIL: the planted model fault's slow run stopped with the NaN (listed since), and
+       the interference row was
        still under the main configuration's name. The runs start in the order of the rows, not
        of the benches: the lambda runs started at 57 to 64 minutes and ended at 95 to 102, and
        the interference bench, whose two 100 pF transients run one after the other in one ngspice

@@ -1,6 +1,7 @@
 """Datasheet figures: the row table from signoff's values.csv, and the plots.
 
 python3 -m zaptrace.datasheet --values build/signoff/zaptrace/spec/values.csv \
+    build/signoff/interference/spec/values.csv \
     --frame build/signoff/zaptrace/spec/frame/tt --records doc/records --run "..." --out doc
 """
 
@@ -67,7 +68,7 @@ def read_values(path):
     return values
 
 
-def read_run_figures(spec_dir, figure, samples):
+def read_run_figures(spec_dirs, figure, samples):
     """Figures that values.csv leaves out (a row with an errored run), from the runs' own logs.
 
     Returns [(where, value)] with where starting with the corner, as in values.csv.
@@ -75,7 +76,8 @@ def read_run_figures(spec_dir, figure, samples):
     bench, name = figure.split(".", 1)
     pattern = re.compile(rf"^{re.escape(name)} = ([-+0-9.eE]+|nan)\s*$", re.MULTILINE)
     found = []
-    for run in sorted((spec_dir / bench).glob("*")):
+    runs = sorted(run for spec_dir in spec_dirs for run in (spec_dir / bench).glob("*"))
+    for run in runs:
         if not run.is_dir() or ("_sample_" in run.name) != samples:
             continue
         for log in ("post.log", "run.log"):
@@ -115,7 +117,7 @@ def limit_text(row):
     return f"at least {low:g} {unit}".strip()
 
 
-def row_table(rows, values, spec_dir):
+def row_table(rows, values, spec_dirs):
     """reST list-table lines: row, limit, worst at each corner, source."""
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - row", "     - limit", *[f"     - {corner}" for corner in CORNERS], "     - from"]
@@ -123,7 +125,7 @@ def row_table(rows, values, spec_dir):
         name = row["name"]
         figures = values.get(name)
         if figures is None:
-            figures = [(where, value, "") for where, value in read_run_figures(spec_dir, row["figure"],
+            figures = [(where, value, "") for where, value in read_run_figures(spec_dirs, row["figure"],
                                                                            "samples" in row)]
         cells = []
         for corner in CORNERS:
@@ -131,7 +133,7 @@ def row_table(rows, values, spec_dir):
             value = worst(row, at_corner)
             if value is not None:
                 cells.append(f"{value:.4g}")
-            elif corner in row.get("corners", CORNERS):
+            elif corner in row.get("corners", ["tt"] if "samples" in row else CORNERS):
                 cells.append("no value")
             else:
                 cells.append("")
@@ -166,11 +168,11 @@ def plot_frame(frame_dir, out, pyplot):
     pyplot.close(figure)
 
 
-def row_figures(values, spec_dir, row, samples=False):
+def row_figures(values, spec_dirs, row, samples=False):
     """[(corner, capacitance, value)] of a row swept over cx or c1, nominal runs only."""
     figures = values.get(row["name"])
     if figures is None:
-        figures = [(where, value, "") for where, value in read_run_figures(spec_dir, row["figure"], samples)]
+        figures = [(where, value, "") for where, value in read_run_figures(spec_dirs, row["figure"], samples)]
     points = []
     for where, value, _ in figures:
         match = re.search(r"\b(?:cx|c1)[ =]([0-9.eE+-]+)", where)
@@ -182,11 +184,11 @@ def row_figures(values, spec_dir, row, samples=False):
 CORNER_STYLE = {"tt": ("tab:blue", "o"), "slow": ("tab:orange", "s"), "fast": ("tab:green", "^")}
 
 
-def plot_records(records, rows, values, spec_dir, out, pyplot):
+def plot_records(records, rows, values, spec_dirs, out, pyplot):
     """Period, ratio error and lambda against capacitance: model curves, transistor points."""
     by_name = {row["name"]: row for row in rows}
-    ratio_points = row_figures(values, spec_dir, by_name["ratio_error"])
-    lambda_points = row_figures(values, spec_dir, by_name["nonlinearity"])
+    ratio_points = row_figures(values, spec_dirs, by_name["ratio_error"])
+    lambda_points = row_figures(values, spec_dirs, by_name["nonlinearity"])
 
     figure, axis = pyplot.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -269,9 +271,11 @@ def read_records(path, columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zaptrace.datasheet")
-    parser.add_argument("--values", type=Path, required=True, help="signoff's spec/values.csv")
+    parser.add_argument("--values", type=Path, nargs="+", required=True,
+                        help="signoff's spec/values.csv of each configuration")
     parser.add_argument("--config", type=Path, nargs="+",
-                        default=[Path("signoff/zaptrace.limits.toml"), Path("signoff/zaptrace.toml")])
+                        default=[Path("signoff/zaptrace.limits.toml"), Path("signoff/zaptrace.toml"),
+                                 Path("signoff/interference.toml")])
     parser.add_argument("--frame", type=Path, required=True, help="run folder of the frame bench at tt")
     parser.add_argument("--records", type=Path, default=Path("doc/records"), help="the model's records")
     parser.add_argument("--run", required=True, help="the run that made values.csv, for the table's heading")
@@ -284,13 +288,16 @@ def main(argv=None):
         from matplotlib import pyplot
 
         rows = read_rows(args.config)
-        values = read_values(args.values)
+        values = {}
+        for path in args.values:
+            values.update(read_values(path))
+        spec_dirs = [path.parent for path in args.values]
         table = [f".. Generated by python3 -m zaptrace.datasheet from signoff's values.csv of {args.run}.",
-                 "   Do not edit; rerun the generator.", "", *row_table(rows, values, args.values.parent), ""]
+                 "   Do not edit; rerun the generator.", "", *row_table(rows, values, spec_dirs), ""]
         (args.out / "datasheet_rows.rst").write_text("\n".join(table))
         args.out.joinpath("plots").mkdir(exist_ok=True)
         plot_frame(args.frame, args.out / "plots" / "frame_tt.png", pyplot)
-        plot_records(args.records, rows, values, args.values.parent, args.out / "plots", pyplot)
+        plot_records(args.records, rows, values, spec_dirs, args.out / "plots", pyplot)
     except (DatasheetError, WaveformError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
