@@ -69,16 +69,19 @@ signoff/interference.toml` on the same netlist, run on its own.
 ngspice's OSDI retry, which starts from the failed iterate. Only the model bench's short run
 (to the end of the first chopper cycle) went through at the slow corner. The sequencer's flow
 gives its violations under tt and its slack at the slow and fast libraries under slow and fast;
-signoff judges all three at tt. The four planted faults (an OTA Miller capacitor, the OTA's HOLD
-input tied low in the analog top, HOLD released one CMP edge late in the sequencer, and a
-missing via in zt_core's layout) are each caught by their rows. `signoff/pending` lists every row
+signoff judges all three at tt. Of the four planted faults, three are caught by their rows: an OTA Miller
+capacitor a tenth as wide (ota), HOLD released one CMP edge late in the sequencer (seq_bench)
+and a missing via in zt_core's layout (LVS). The fourth, the OTA's HOLD input tied low in the
+analog top, moves the model row to 10.3 % at tt and 9.6 % at fast, but its slow run stopped with
+the NaN, so signoff does not count it as caught (listed in `signoff/pending`). `signoff/pending` lists every row
 that is not met and every part that is not built yet.
 
 ## Tools
 
 The project needs these on the machine: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Python 3.11 with
-numpy and pytest, GNU make, and `signoff`, the sign-off command installed on this machine. signoff
+Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (for the
+sequencer's flow), the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice), Python 3.11
+with numpy and pytest (matplotlib for the datasheet's plots), GNU make, and `signoff`, the sign-off command installed on this machine. signoff
 judges every row of the specification over the corners and prints a verdict as its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of what is not met or not built yet.
@@ -92,7 +95,7 @@ intervals:
     make demo
 
 Run the tests, which are the Python tests and then `signoff run` on every configuration in
-`signoff/`:
+`signoff/` (side by side, each printed when it ends):
 
     make check
 
@@ -102,6 +105,8 @@ sizing scripts with `make sizing`; the core's GDS with `make layout`, which `mak
 The real-number model runs with `python3 -m zaptrace.model run` (one converter run) and `range`
 (lambda over pairs from 1 to 300 pF); `make model-records CORNER=tt` writes its full-range records
 under `doc/records/` from the corner's block runs.
+The datasheet's row table and plots are written by `python3 -m zaptrace.datasheet` from the
+values that `signoff run` leaves in `build/signoff/*/spec/` (`doc/datasheet.rst`).
 
 ## Files
 
@@ -116,4 +121,4 @@ under `doc/records/` from the corner's block runs.
 | zaptrace/ | gm/ID tables, sizing scripts, period extraction, M and lambda, routing violation counts |
 | layout/ | the KLayout script that draws zt_core, and the one that draws its picture |
 | tests/ | Python tests; tests/cases/ holds their inputs |
-| doc/ | porting note, design review, first-cut runs, drawn core, sequencer flow and bench, design failure notes |
+| doc/ | datasheet and its plots, model and model bench notes, the model's records, porting note, design review, first-cut runs, drawn core, sequencer flow and bench, design failure notes |
