@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "zaptrace.toml"
+CONFIG = ROOT / "signoff" / "common" / "simulation.toml"
 
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)\s*$", re.IGNORECASE)
 LIB = re.compile(r"^\s*\.lib\s", re.IGNORECASE)
