@@ -1,13 +1,10 @@
 """Chopper-cycle period of the model against the transistors at 10 pF: python3 -m zaptrace.model_bench"""
 
 import argparse
-import re
 import resource
-import subprocess
 import sys
-from pathlib import Path
 
-from . import model_params, periods
+from . import model, model_params, periods
 from .decks import ROOT, Cells, DeckError, run
 from .wrdata import WaveformError, read_wrdata
 
@@ -17,13 +14,6 @@ TRANSISTOR_DECK = ROOT / "benches" / "model_tran.sp"
 # with Cx 0 the sensor channel would be shorter than half the offset channel and look like a
 # frame marker.
 SENSOR = {"coff": 10e-12, "cref": 15e-12, "cx": 10e-12, "cp1": 0.0, "cp2": 5e-12}
-
-MODEL_FIGURE = re.compile(r"^cycle_off_s = (\S+)\s*$", re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 def first_cycle(time, out, rst_n, vddd):
     """The two rising-to-rising intervals of OUT that follow the release and their sum, the
@@ -46,33 +36,16 @@ def first_cycle(time, out, rst_n, vddd):
 
 
 def transistor_cycle(cells, workdir):
-    params = {name: value for name, value in SENSOR.items()}
-    deck = cells.write(TRANSISTOR_DECK, workdir, params)
+    deck = cells.write(TRANSISTOR_DECK, workdir, dict(SENSOR))
     run(deck, [])
     time, values = read_wrdata(deck.parent / "out.txt", vectors=2)
     return first_cycle(time, values[0], values[1], cells.vddd)
 
 
 def model_cycle(params_path, workdir):
-    Path(workdir).mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, "-m", "zaptrace.model", "run", "--params", str(params_path),
-               "--cx", repr(SENSOR["cx"]), "--cref", repr(SENSOR["cref"]),
-               "--coff", repr(SENSOR["coff"]), "--cp1", repr(SENSOR["cp1"]),
-               "--cp2", repr(SENSOR["cp2"]), "--frames", "2", "--workdir", str(workdir)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(workdir) / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError("model run failed: " + (result.stderr.strip() or result.stdout.strip()))
-    found = MODEL_FIGURE.findall(result.stdout)
-    if len(found) != 1:
-        raise BenchError(f"model run printed {len(found)} lines cycle_off_s, expected 1")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"model run: not a number: cycle_off_s = {found[0]}") from None
-    if not value > 0:
-        raise BenchError(f"model run: cycle_off_s = {value}")
-    return value
+    bench = {f"{name}_f": value for name, value in SENSOR.items()}
+    figures = model.run_model(model.load_params(params_path), bench, 2, workdir)
+    return figures.cycles[0]
 
 
 def child_cpu():
@@ -96,12 +69,12 @@ def main(argv=None):
         print(f"transistor_half1_s = {first:.9g}")
         print(f"transistor_half2_s = {second:.9g}")
         print(f"period_transistors_s = {transistors:.9g}")
-        model = model_cycle(params_path, cells.run_dir / "model")
-    except (DeckError, WaveformError, BenchError) as error:
+        model_period = model_cycle(params_path, cells.run_dir / "model")
+    except (DeckError, WaveformError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"period_model_s = {model:.9g}")
-    print(f"period_err_pct = {abs(model / transistors - 1) * 100:.6g}")
+    print(f"period_model_s = {model_period:.9g}")
+    print(f"period_err_pct = {abs(model_period / transistors - 1) * 100:.6g}")
     return 0
 
 
