@@ -74,8 +74,15 @@ Whole runs
        run, started at 101 minutes, after every other row, and ended at 118. The faults took the
        last 7 minutes. The interference row is now a configuration of its own
        (``signoff/interference.toml``) that ``make check`` runs beside the main one, so it starts
-       at once. Alone on the machine it took 18 minutes. That change is not measured in a whole
-       run yet; from the times above it should bring the run to about 110 minutes.
+       at once. Alone on the machine it took 18 minutes.
+   * - the interference row in its own configuration beside the main one, CI's own run on
+       commit 13d64df
+     - 93 min
+     - not recorded
+     - CI's landing job, passed (every failure on the pending list). CI reports only the wall
+       time (5594 s). Against the run on 2929311, which shared the machine with outside runs,
+       this is 33 minutes shorter, so the gain from running the interference row beside the main
+       configuration is not separated from the machine's load.
 
 Where the time goes
 -------------------
