@@ -142,6 +142,75 @@ simulator are used as installed, so every figure is still made with the kit's ca
 copies above were only a diagnosis. A MOS capacitor driven through accumulation on its own
 (ss, -40 C) gave no NaN.
 
+Where the runaway starts
+------------------------
+
+The reproducer was rebuilt on the netlist of CI's whole run on 2929311 (the extracted core, the
+folder ``ratio/slow_cx_1e-11`` of that run with chgtol 1e-13, abstol 1e-10 and a 200 us stop). It
+stops at 30.3959 us with the kit's model cards and ngspice as installed, in 27 s. To see the Newton
+iterates, the kit's PSP103 Verilog-A was compiled again outside the project with openvaf-r (generic
+target). Compiled unchanged, it gives the same stop to the last digit. A copy with ``$strobe`` lines for
+every instance's terminal voltages in each evaluation stops at 29.8983 us in the same way, and the
+node voltages of every iterate were rebuilt from those lines and the flattened netlist. These
+copies were used for this diagnosis only.
+
+The last accepted point is at 29.898 us, in the reset phase, after a quiet stretch in which the
+step has grown to the 1 us maximum while Vint ramps down and the comparator's first stage
+approaches a decision. The attempt at 30.898 us runs through the decision in one step:
+
+#. The first eight iterates stay within the supplies. Then the comparator's internal nodes swing
+   by tens of volts (o2c to -12.5 V, hm to -19.4 V, the first stage's tail to -17.5 V, o1 to
+   -14.1 V), and by the 20th iterate they are back within 3.8 V of the rails.
+#. In the next iterate the keeper node kn of the blanking latch jumps from 1.49 V to 191 V, while q
+   overshoots to 8.3 V. Within five more iterates the comparator, the level shifter and the kit
+   buffer on cmp_d are at hundreds to thousands of volts, VDDD at -25 kV, and then the solution is
+   near 1e29 V. The gate current of the thin-oxide buffer devices reaches 1e62 A there, and the
+   next evaluation is NaN.
+#. The step is cut to 0.125 us, and the first evaluation of the retry sees exactly the voltages of
+   the failed attempt's last iterate, so every retry is NaN.
+
+kn lies between XMKN (gate q, off while q is low) and XMKNE (gate enb), and nothing else holds it
+when cold. In the iterate before the jump, XMKNE carries 29 nA in weak inversion with qb as its
+source. The Newton update on kn is then the change of XMKNE's gate-source voltage times its gm/gds.
+At that bias (ss, -40 C) gm/gds is 163 (1.10 uS over 6.7 nS, an operating point of the device on
+its own), and kn moved by 190 V for a 1.17 V move of qb, a ratio of 162.
+
+So kn is a node with almost no DC conductance when cold, but it is not the cause on its own. The
+same reproducer built on the tt folder of that run (tt, 27 C, same tolerances) also stops, at
+31.15 us with the installed models. With the printing copy it stops at 30.67 us, and there the
+runaway starts in the comparator's second stage (o2c at -243 V in the fifth iterate of a 1 us step
+into a decision) and reaches the hold block and NaN within the same attempt. The checks below were
+each run once on the slow reproducer:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24
+
+   * - Change
+     - Result
+   * - ``rshunt=1e12`` / ``rshunt=1e9`` (1 nS on every node)
+     - stop at 29.88 us / 30.54 us
+   * - ``rshunt=1e7``
+     - runs to 200 us in 970 points, but OUT never toggles after the release: 100 nS on every
+       node stops the converter
+   * - maximum step 0.25 us in place of 1 us
+     - stop at 30.44 us
+   * - ``itl4=4`` / ``itl4=100``
+     - stop at 30.3959 us, both, the same as without
+   * - blanking latch and keeper as inverters with transmission gates, so that no node sits
+       between two series devices
+     - stop at 29.90 us; the runaway then starts at o2c, hm, the tail and o1 and goes on through
+       the XNOR's series nodes, and the 1 us attempt never converges
+
+So the NaN is made by a Newton iteration that does not converge across a comparator decision
+taken in one long step. The compiled PSP103 has no voltage limiting, so the iterates run to
+hundreds of volts at high-impedance nodes of the comparator, where the gate current, impact
+ionisation and GIDL terms overflow, and ngspice's OSDI retry starts from that iterate. With CI's
+tolerances only the slow corner meets it; why cold makes it more likely was not measured (the
+larger gm/gds of weakly conducting devices and the missing leakage beside them would fit). No
+single node or shunt removes it. A design change would have to give
+the comparator a decision that Newton can follow in a 1 us step; none was found yet.
+
 Until the NaN is avoided, the slow-corner rows of the transient benches stand in the pending
 list. CI runs gear with reltol 1e-4, KLU and xtrtol 2 (doc/ci_time.rst). In CI's whole run on
 c230cd2 every whole-converter run at the slow corner stopped (frame at 430 us; ratio at 339, 430
