@@ -133,3 +133,50 @@ because the comparator once coupled into the OTA through a shared bias line
 (``doc/failures/comparator_bias_coupling.rst``). A local bias for M6, as the Co drivers have in
 zt_ota, would keep o2's swing off both lines, and needs the loop and ota benches as well as a
 lambda run.
+
+A local bias for M6, tried
+--------------------------
+
+We gave M6 a bias of its own: a unit PMOS diode (12/2 um) fed by one NMOS bias unit from the
+filtered vbn, with a 10/10 um PMOS gate capacitor of about 0.25 pF on the diode node. o2's kick
+then lands on about 40 kOhm and recovers in some 20 ns, well inside blanking, and the first
+stage's filtered bias no longer sees it. Both lambda decks were run once at tt outside CI, from
+the folders of CI's whole run on 2929311 with only zt_comp replaced (extracted core, every other
+block its schematic, ``/work/runs/lead/cmp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - M0
+     - M1
+     - M12
+     - lambda (ppm)
+   * - 5+5 pF, shared bias (CI's run on 2929311)
+     - 1.109e-4
+     - 0.3333452
+     - 0.6666743
+     - +142.2
+   * - 5+5 pF, local bias
+     - 3.77e-5
+     - 0.3333288
+     - 0.6666639
+     - +66.2
+   * - 75+75 pF, shared bias (CI's run on 2929311)
+     - 1.102e-4
+     - 5.0021740
+     - 10.0027595
+     - -147.8
+   * - 75+75 pF, local bias
+     - 3.43e-5
+     - 5.0015870
+     - 10.0010180
+     - -212.1
+
+The local bias removes most of the memory: M0 falls by three quarters and lambda at 5+5 pF
+halves. At 75+75 pF, though, lambda moves past the limit of the nonlinearity row. M12 - 2 M1,
+the part that does not depend on M0, goes from -1.59e-3 to -2.16e-3, so the gain falls with Cx
+between 75 and 150 pF by about 215 ppm, and the old memory had been hiding a third of that.
+The local bias is therefore not on main. The next step is the mechanism of that fall at large
+Cx (charge lost through a clamp, charge left on S at a decision, or a transfer cut short), with
+the short runs the plan names, before the memory is removed.
