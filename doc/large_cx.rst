@@ -4,7 +4,7 @@ Large sensors and cable
 The converter is specified for sensors up to 300 pF, and the plan sizes Cint, the transfer
 stage's throttle and the hidden returns for 300 pF of sensor with 100 pF of cable. CI's rows
 stop at 100 pF, so the whole converter was run outside CI at the large end and behind cable,
-with the S switch opening at the edge of every hidden half (doc/hidden_returns.rst).
+with the S switch opening at the edge of every hidden half (Hidden returns).
 
 How the runs were made
 ----------------------
@@ -157,7 +157,7 @@ The slow corner
 ---------------
 
 The same three decks at the slow corner stopped with "Timestep too small" after the solution
-turned NaN (doc/slow_corner_nan.rst), before the first whole frame: the 300 pF runs at 664.5 us
+turned NaN (Slow-corner simulator stops), before the first whole frame: the 300 pF runs at 664.5 us
 (no cable) and 690.9 us (Cp1 100 pF), the 1 pF run at 128.0 us. Each stop falls while Vint
 approaches Vmid at the end of a half, as before. Because a half at 300 pF lasts about 500 us,
 the 300 pF runs hold only 3 and 7 halves after the release, and the 1 pF run 9. Nothing about M
@@ -266,7 +266,7 @@ Reconnection after the hidden returns
 
 While HOLD is high, zt_hold's follower holds sn at S's level. When HOLD falls and the S switch
 closes, sn and the electrode must be where they started, or the difference reaches Cint. The
-hold bench measures this with timed halves (doc/hidden_returns.rst). Here it is measured in the
+hold bench measures this with timed halves (Hidden returns). Here it is measured in the
 converter's own halves, 5 ns before each HOLD fall, with ``python3 -m zaptrace.reconnect``.
 
 The sensor electrode returns up in the hidden half of its own channel and down in the hidden
