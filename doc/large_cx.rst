@@ -440,3 +440,31 @@ And the run leaves its reset with Vint at VDDA and S 682 mV below Vmid, 0.38 V o
 limit. The integrator needs until 135.8 us to bring Vint below Vb1 + 0.3 V, still long before
 the first comparator edge. The return up was not reached, so its reconnection at this corner is
 not shown.
+
+The same sensor at tt and fast
+------------------------------
+
+Cx 300 pF, Cp1 100 pF and Cp2 100 pF were also run at tt and fast, from the frame decks of CI's
+whole run on 2929311 (extracted core, every other block its schematic, run folders
+``tt_cx300_cp100_cp2100`` and ``fast_cx300_cp100_cp2100`` under /work/runs/h_big). Both decoded
+their frames with one crossing of Vmid per half, and the reconnections were clean, but Vint left
+its range in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M error (%)
+     - Vint lowest and highest (V)
+     - Limits Vb2 - 0.3 V and Vb1 + 0.3 V (V)
+   * - tt
+     - 0.050
+     - 0.478
+     - 0.525
+   * - fast
+     - 0.043
+     - 0.532 and 3.016
+     - 0.600 and 3.000
+
+These figures were read from the runs' outputs and are not yet broken down by half. So at the
+plan's largest sensor, Vint leaves its range at every corner.
