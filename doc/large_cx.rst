@@ -459,8 +459,8 @@ its range in both:
      - Limits Vb2 - 0.3 V and Vb1 + 0.3 V (V)
    * - tt
      - 0.050
-     - 0.478
-     - 0.525
+     - 0.478 (lowest; the highest was inside its limit)
+     - 0.525 (Vb2 - 0.3 V)
    * - fast
      - 0.043
      - 0.532 and 3.016
