@@ -6,7 +6,7 @@
 
 .control
 save v(out) v(rst_n) v(mark3) v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid) v(xdut.s) v(drv_up) v(sel_off)
-save v(xdut.hold_h) v(xdut.xhold.s_on) v(xdut.xhold.en) v(vdda)
+save v(xdut.hold_h) v(xdut.xhold.s_on) v(xdut.xhold.en) v(vdda) v(xdut.vb1) v(xdut.vb2)
 save @n.xdut.xhold.xmsn.nsg13_hv_nmos[ids] @n.xdut.xhold.xmsp.nsg13_hv_pmos[ids]
 stop when v(mark3) > 0.99
 run
@@ -14,6 +14,7 @@ run
 set numdgt=15
 wrdata out.txt v(out) v(rst_n)
 wrdata halves.txt v(xdut.cmp_h) v(xdut.vint) v(xdut.vmid) v(xdut.s) v(drv_up) v(sel_off) v(rst_n)
+wrdata swing.txt v(xdut.cmp_h) v(xdut.vint) v(xdut.vb1) v(xdut.vb2) v(sel_off) v(rst_n)
 
 * S switch channel current from sn to S, with the controls that time it
 let switch_current = @n.xdut.xhold.xmsn.nsg13_hv_nmos[ids] + @n.xdut.xhold.xmsp.nsg13_hv_pmos[ids]

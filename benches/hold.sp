@@ -18,7 +18,7 @@ vddd vddd 0 {vddd}
 vdh vdda vdda_h 0
 ibias vdda ibias 2u
 rbias vdda ibias 20meg
-xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
+xbias vdda 0 ibias vbp vb1 vr1 vmid vr2 vb2 zt_bias
 
 * controls at VDDD through the level shifters
 * h1 hidden high half with the electrode already down (static level, down)
@@ -49,7 +49,7 @@ xls vddd vdda 0 sel_off sel_ref sel_x drv_up co1 co2 dir hold ret cmp_h sel_off_
 * core, integrator and the block under test
 * vq carries every current from zt_hold into the integrator's S. The comparator is left out, since
 * the halves are timed, and its input pair is replaced by its gate capacitance on Vint.
-xcore vdda 0 doff dref dx sns sn drv vint vb1 vb2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
+xcore vdda 0 doff dref dx sns sn drv vint vr1 vr2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
 xota vdda 0 vmid s vint co1_h co2_h dir_h hold_h ibias vbp zt_ota
 ccomp vint 0 0.1p
 vcmp cmp_h 0 0
@@ -80,8 +80,8 @@ cp2 sns_e 0 {cp2}
 * top-level wire loads, as estimated for zaptrace_cap
 xwvint vint 0 cparasitic c=80f
 xwvmid vmid 0 cparasitic c=150f
-xwvb1 vb1 0 cparasitic c=60f
-xwvb2 vb2 0 cparasitic c=60f
+xwvr1 vr1 0 cparasitic c=60f
+xwvr2 vr2 0 cparasitic c=60f
 xwbn ibias 0 cparasitic c=150f
 xwbp vbp 0 cparasitic c=150f
 xwup drv_up_h 0 cparasitic c=40f

@@ -10,7 +10,7 @@
 vdda vdda 0 {vdd}
 ibias vdda ibias 2u
 rbias vdda ibias 20meg
-xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
+xbias vdda 0 ibias vbp vb1 vr1 vmid vr2 vb2 zt_bias
 
 * control levels at VDDA, set per case below
 vup drv_up 0 0
@@ -21,7 +21,7 @@ vsx sel_x 0 {vdd}
 vco co1 0 0
 
 * transfer stage driven from the probe, integrator returns vint
-xcore vdda 0 doff dref dx sns s drv vint_x vb1 vb2 drv_up sel_off sel_ref sel_x ibias vbp zt_core
+xcore vdda 0 doff dref dx sns s drv vint_x vr1 vr2 drv_up sel_off sel_ref sel_x ibias vbp zt_core
 xota vdda 0 vmid s vint co1 co1 dir 0 ibias vbp zt_ota
 xcomp vdda 0 vint vmid cmp ibias vbp zt_comp
 ccmp cmp 0 20f

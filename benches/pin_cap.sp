@@ -15,8 +15,8 @@ ibn vdda vbn 2u
 xbn vbn vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 ibp vbp 0 2u
 xbp vbp vbp vdda vdda sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-vb1 vb1 0 {0.75*vdd}
-vb2 vb2 0 {0.25*vdd}
+vr1 vr1 0 {0.65*vdd}
+vr2 vr2 0 {0.35*vdd}
 vint vint 0 {vdd/2}
 vup drv_up 0 0
 
@@ -39,7 +39,7 @@ rref dref_e dref 100
 rx dx_e dx 100
 rsns sns_e sns 100
 rs s_e s 100
-xcore vdda 0 doff dref dx sns s drv vint vb1 vb2 drv_up sel_off sel_ref sel_x vbn vbp zt_core
+xcore vdda 0 doff dref dx sns s drv vint vr1 vr2 drv_up sel_off sel_ref sel_x vbn vbp zt_core
 
 * a known coupling from a pin of the bench's own, measured the same way
 vcal cal_e 0 dc 0 ac 0

@@ -1,10 +1,10 @@
 * zaptrace_cap: analog top of the capacitance-to-period converter
 .subckt zaptrace_cap vdda vss vddd ibias doff dref dx sns cmp_d sel_off sel_ref sel_x drv_up co1 co2 dir hold
 + ret
-xbias vdda vss ibias vbp vb1 vmid vb2 zt_bias
+xbias vdda vss ibias vbp vb1 vr1 vmid vr2 vb2 zt_bias
 xls vddd vdda vss sel_off sel_ref sel_x drv_up co1 co2 dir hold ret cmp_h sel_off_h sel_ref_h sel_x_h drv_up_h
 + co1_h co2_h dir_h hold_h ret_h cmp_d zt_levelshift
-xcore vdda vss doff dref dx sns sn drv vint vb1 vb2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
+xcore vdda vss doff dref dx sns sn drv vint vr1 vr2 drv_up_h sel_off_h sel_ref_h sel_x_h ibias vbp zt_core
 xhold vdda vss sn s drv hold_h ret_h ibias vbp zt_hold
 xota vdda vss vmid s vint co1_h co2_h dir_h hold_h ibias vbp zt_ota
 xcomp vdda vss vint vmid cmp_h ibias vbp zt_comp
@@ -12,8 +12,8 @@ xcomp vdda vss vint vmid cmp_h ibias vbp zt_comp
 * estimated wire loads
 xwvint vint vss cparasitic c=80f
 xwvmid vmid vss cparasitic c=150f
-xwvb1 vb1 vss cparasitic c=60f
-xwvb2 vb2 vss cparasitic c=60f
+xwvr1 vr1 vss cparasitic c=60f
+xwvr2 vr2 vss cparasitic c=60f
 xwbn ibias vss cparasitic c=150f
 xwbp vbp vss cparasitic c=150f
 xwcmp cmp_h vss cparasitic c=30f

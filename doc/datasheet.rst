@@ -29,9 +29,9 @@ Block diagram
              | DRV                        +--||-- Cint --+
    +---------+---------+                  |              |
    | zt_xfer           |<---- Vint -------+--[zt_ota]----+--> Vint --> [zt_comp] --> CMP
-   | N half near Vb1   |    Co1, Co2 slew-limited drivers, I_int up/down by DIR      |
-   | P half near Vb2   |                                                           v
-   +-------------------+   zt_bias: IBIAS mirrors, Vb1/Vmid/Vb2 string    [zt_levelshift]
+   | N half near Vr1   |    Co1, Co2 slew-limited drivers, I_int up/down by DIR      |
+   | P half near Vr2   |                                                           v
+   +-------------------+   zt_bias: IBIAS mirrors, Vb1 to Vb2 string     [zt_levelshift]
                                                                                    |
                                     zt_sequencer (SystemVerilog, 1.2 V) <----------+--> OUT
 
@@ -84,8 +84,10 @@ The sense electrode SNS sits on the integrator's virtual ground S. The selected 
 is switched between VSS and VDDA, and the other two are held at VSS. Every edge of the selected
 electrode puts Cx VDDA of charge into S, which steps Vint, and I_int ramps Vint back to Vmid, where
 the comparator toggles and the sequencer starts the next half. The transfer stage (M1 to M6 in the
-reference paper) moves the electrode with a current that falls as Vint nears Vb1 or Vb2, so a
-large sensor is moved slowly and the integrator never runs out of range. Every half also carries
+reference paper) moves the electrode with a current that falls as Vint nears the stage's
+references Vr1 and Vr2, so a large sensor is moved slowly and the integrator never runs out of
+range. The references sit 0.1 VDDA inside the swing limits Vb1 (0.75 VDDA) and Vb2 (0.25 VDDA), and
+Vint stays between the swing limits with sensors up to 300 pF behind 100 pF of cable. Every half also carries
 one edge of Co1 or Co2 (3 pF each), so a half never lasts less than VDDA Co/I_int, about 4.5 us at
 3.0 V.
 

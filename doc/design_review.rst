@@ -179,3 +179,22 @@ Third round
      - hold bench (return start after the switch opens); frame prints s_switch_fc, the
        largest charge through the S switch during one HOLD (with the slow gate edges it reads
        about 0, and the hold bench's charge into S, 9 to 18 fC, is the figure that counts)
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q6.4
+     - The plan allowed Vint 0.3 V past Vb1 and Vb2; 300 pF behind 100 pF went 232 mV above Vb1
+       and 286 mV below Vb2.
+     - serious
+     - Stage references 0.1 VDDA inside; smaller M5, M5p
+     - swing rows, every corner

@@ -32,9 +32,11 @@ The figures were read from the run's files with the project's own scripts, from 
   figures.
 
 The corners are tt (3.3 V, 27 C), fast (ff, 3.6 V, 125 C, bcs passives) and slow (ss, 3.0 V,
--40 C, wcs passives). The limits are the plan's: Vint within Vb2 - 0.3 V and Vb1 + 0.3 V (Vb1 =
-0.75 VDDA, Vb2 = 0.25 VDDA), S within 0.3 V of Vmid, exactly one crossing of Vmid by Vint (one comparator edge) in every half,
-and M within 0.5 % of Cx/Cref.
+-40 C, wcs passives). The limits used on this page are Vint within Vb2 - 0.3 V and Vb1 + 0.3 V
+(Vb1 = 0.75 VDDA, Vb2 = 0.25 VDDA), S within 0.3 V of Vmid, exactly one crossing of Vmid by Vint
+(one comparator edge) in every half, and M within 0.5 % of Cx/Cref. The Vint limit is wider than
+the specification's window from Vb2 to Vb1, which every run on this page misses. The present
+stage holds that window (``doc/failures/vint_window.rst``, the swing rows).
 
 300 pF, and 1 pF behind cable
 -----------------------------

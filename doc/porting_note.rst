@@ -5,10 +5,10 @@ zaptrace-cap ports the front end of "Features and Design Constraints for an Opti
 Front-End Circuit for Capacitive Sensors With a Wide Dynamic Range" (Heidary and Meijer,
 Sections II, III and Appendix A) from a 5 V, 0.7 um process to the sg13_hv devices of IHP
 SG13G2 at 3.0 to 3.6 V. The table lists each change, the value we chose and the reason. The
-values are those of the netlists in ``cells/``. The currents of the transfer stage quoted here
-come from DC sweeps of the stage alone on its schematic at tt (Vint swept against Vb1 or Vb2
-with the drive line held at mid-rail); the other figures are from the schematic benches that
-the README's results table names.
+values are those of the netlists in ``cells/``. The stage's balance points quoted here come from
+DC sweeps of the extracted zt_core with zt_bias at tt (Vint swept, the drive line held at
+mid-rail); the other figures are from the schematic benches that the README's results table
+names, unless a row names its run.
 
 .. list-table::
    :header-rows: 1
@@ -17,26 +17,38 @@ the README's results table names.
    * - Change
      - Value here
      - Reason
-   * - Swing limits Vb1 and Vb2
-     - 0.75 and 0.25 VDDA from a string of four 110 kOhm rhigh resistors (7.5 uA at 3.3 V),
-       Vmid decoupled with 21 pF, Vb1 and Vb2 with 5.4 pF each
+   * - Swing limits Vb1 and Vb2, and the transfer stage's references
+     - Vb1 and Vb2 at 0.75 and 0.25 VDDA, the references Vr1 and Vr2 at 0.65 and 0.35 VDDA,
+       from one string of rhigh resistors (110, 44, 66, 66, 44 and 110 kOhm, 7.5 uA at 3.3 V);
+       Vmid decoupled with 21 pF, Vr1 and Vr2 with 5.4 pF each
      - The paper's 4.5 V and 0.5 V do not fit in 3.0 V. The OTA swings from about 0.3 V to
-       VDDA - 0.3 V at 3.0 V, and the accuracy of these levels does not enter the result.
+       VDDA - 0.3 V at 3.0 V, and the accuracy of these levels does not enter the result. The
+       stage settles about 0.2 V beyond its reference at I_int (DC sweep of the stage in the
+       analog top, extracted core, tt), so its references sit 0.1 VDDA inside the swing limits.
    * - Integrator and Co capacitors
      - Cint 18 pF, Co1 = Co2 = 3.0 pF, all cap_cmim; I_int 2 uA in each direction
-     - Cint/Co2 = 6 > VDDA/(Vb1 - VDDA/2) = 4, so the Co2 step leaves Vint about VDDA/12
-       below Vb1. The shortest half is VDDA Co/I_int = 4.5 us at 3.0 V, which leaves room
-       for the integrator lag with up to 320 pF on the sense node.
+     - Cint is sized so that Vint stays between Vb1 and Vb2 with 300 pF of sensor and 100 pF of
+       cable. The swing rows hold it there over the first whole frame after the release with Cx
+       300 pF behind Cp1 100 pF: in runs of the swing deck outside CI (extracted core, 20 ns step)
+       Vint stayed 114, 104 and 72 mV inside Vb1 and 105, 109 and 99 mV inside Vb2 at tt, slow
+       and fast. The Co2 step, VDDA Co/Cint = VDDA/6, leaves Vint about 0.15 V short of the
+       stage's balance point (tt), so the stage starts with a few I_int. A larger Cint would
+       shrink the overshoot of a transfer but raise the jitter estimate, which grows with
+       Cint/I_int. The shortest half is VDDA Co/I_int = 4.5 us at 3.0 V, which leaves room for
+       the integrator lag with up to 320 pF on the sense node.
    * - Source resistor and shaped drive
      - rppd of 150 kOhm in the source of M5 and 200 kOhm in that of M5p; M6 40/0.6 um, M6p
-       80/0.6 um; the pair transistor on Vb1 (Vb2) is 8 (16) times narrower than the one on Vint
+       80/0.6 um, M5 4/1 um, M5p 12/1 um; mirror ratios k of 0.75 (N) and 1 (P); the pair
+       transistor on Vr1 (Vr2) is 8 (16) times narrower than the one on Vint
      - M6 is driven through the M5 diode plus resistor, so its current grows much faster than
        the pair's output. The narrow pair transistor moves the balance point so that the
-       stage gives a few uA at Vb1 and its peak only at large lag. The P half got the larger
-       resistor because its PMOS is weaker: with 100 kOhm it left the electrode 0.75 V short of
-       VDDA 3 us into a transfer of 1 pF behind 100 pF of cable at the fast corner.
+       stage gives I_int about 0.2 V beyond its reference and its peak only at large lag. The
+       P half got the larger resistor and mirror ratio because its PMOS is weaker. M5 and M5p
+       are small so that M6 conducts soon after the enable: with twice their length and width,
+       the P half's M6 started 1.3 us late at the slow corner, I_int had widened the lag
+       meanwhile, and a light electrode then got a burst (``doc/failures/vint_window.rst``).
    * - P half of the transfer stage
-     - Mirror image of the N half, PMOS pair on Vint and Vb2
+     - Mirror image of the N half, PMOS pair on Vint and Vr2
      - The sense pin stays on virtual ground, so the rising electrode edge is integrated
        too and must be throttled as well.
    * - Delayed hand-over and soft start of the transfer stage

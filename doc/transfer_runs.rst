@@ -13,14 +13,16 @@ The burst bench
 ``benches/burst.sp`` drives zt_core (schematic) into zt_ota with its Cint and the comparator as
 the load on Vint, with zt_bias for the references. Controls at VDDA level switch at one comparator
 edge with 2 ns edges through 1 kOhm. Cint is shorted for the first 2.5 us, so the integrator
-starts settled at Vmid. Six cases run in one deck: a falling (N half) and a rising (P half)
-transfer of 300 pF, 300 pF behind 100 pF of cable (Cp1) and 1 pF behind 100 pF of cable, with
-Cref = 15 pF on S and Cp2 = 5 pF. There is no comparator decision in the run, so the window for
-Vint and S ends 6 us after the edge, before I_int carries Vint to a rail. The last figure is the
-electrode's distance, 6 us after the edge, from where it ends at 30 us, for the 1 pF cases (a half
-at 1 pF lasts about 6.6 us at 3.3 V and 6.0 us at 3.0 V).
+starts settled at Vmid. Eight cases run in one deck: a falling (N half) and a rising (P half)
+transfer of 300 pF, 300 pF behind 100 pF of cable (Cp1), 1 pF behind 100 pF of cable, and of Cref
+with 300 pF behind 100 pF on S, with Cref = 15 pF on S and Cp2 = 5 pF. There is no comparator
+decision in the run, so the window for Vint and S ends 6 us after the edge, before I_int carries
+Vint to a rail. For the 1 pF cases the bench also prints the electrode's distance, 6 us after the
+edge, from where it ends at 30 us (a half at 1 pF lasts about 6.6 us at 3.3 V and 6.0 us at
+3.0 V), and how far Vint still is from Vmid when the electrode has come within 10 mV of its rail.
 
-Run with ``signoff sim signoff/zaptrace.toml burst --corner CORNER`` on commit 901c40f:
+The table below is from the first six cases only, run with ``signoff sim signoff/zaptrace.toml
+burst --corner CORNER`` on commit 901c40f, on the stage referenced to Vb1 and Vb2:
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +49,11 @@ Run with ``signoff sim signoff/zaptrace.toml burst --corner CORNER`` on commit 9
      - 31 uV
      - 41 uV
 
-The plan's window is Vb2 - 0.3 V to Vb1 + 0.3 V and S within 0.3 V of Vmid, so both hold with
-margin at every corner. The regulation level itself sits about 0.11 V beyond Vb1 (and Vb2),
-because the stage gives 4 uA (6 uA for the P half) with no lag and needs some negative lag to
-come down to I_int. The overshoot past the regulation level is therefore only a few tens of mV.
+These figures were judged against Vb2 - 0.3 V and Vb1 + 0.3 V, a wider window than the
+specification's, and they miss Vb2 to Vb1. The regulation level sat about 0.11 V beyond Vb1
+(and Vb2), because the stage gave 4 uA (6 uA for the P half) with no lag and needed some negative
+lag to come down to I_int. The reference case, added later, went further (Vb2 - 0.24 V at tt).
+The stage is now referenced 0.1 VDDA inside the window (``doc/failures/vint_window.rst``).
 The electrode of the 1 pF cable case is still about 30 uV from its final value 6 us after the
 edge, which is at the plan's settling budget, so this case has no margin at 3.0 V.
 

@@ -12,7 +12,7 @@ Magic and netgen against the schematics, and the extracted pin-capacitance rows.
 
 The picture was drawn by ``make layout-png`` (``layout/zt_core_png.py``, which marks the PNG
 as generated) from the GDS that the script writes at this revision (the drawn layout, not an
-extraction). The block is 196.6 um by 134.5 um (26,443 um2).
+extraction). The block is 196.6 um by 122.5 um (24,084 um2).
 
 Floorplan
 ---------
@@ -28,8 +28,8 @@ legs and then the transfer stage.
 - The sense clamp sits below the legs on the DREF leg's axis, with its own small channel. It
   lies more than Magic's 8 um coupling halo away from every drive net, so the DOFF and DX legs
   are its mirror images in position and no leg couples to SNS or S at all.
-- The transfer stage shares the legs' NMOS tap strip. Its PMOS row is deeper (for the 24 um
-  fingers of M5p and the tail) and has a second tap strip along the channel, to keep every
+- The transfer stage shares the legs' NMOS tap strip. Its PMOS row is deeper (for the 12 um
+  fingers of the tail, M1p and M5p) and has a second tap strip along the channel, to keep every
   PMOS within 20 um of a tap. M5p stands at the left end of the row, next to a bay of eight
   Metal4 columns that bring the resistors' nets down to the channel.
 - The six resistors lie in one field above the PMOS row: R5p, R5, and the soft start's Rss and

@@ -244,8 +244,8 @@ def link(channel_from, channel_to, net, x):
 # transfer stage
 
 # The transfer stage's nets take one numbered track each, and a leg's four nets the first four.
-XFER_NETS = ["dly", "dsp", "dsn", "up", "drv_up", "vbp", "vbn", "d2", "g6", "tsn", "vint", "vb1",
-             "vb2", "tsp", "d2p", "g6p", "s5", "tbn", "gtn", "pgn", "tbp", "gtp", "pgp"]
+XFER_NETS = ["dly", "dsp", "dsn", "up", "drv_up", "vbp", "vbn", "d2", "g6", "tsn", "vint", "vr1",
+             "vr2", "tsp", "d2p", "g6p", "s5", "tbn", "gtn", "pgn", "tbp", "gtp", "pgp"]
 LOCAL = len(XFER_NETS)
 channel = Channel(0.0, [("vss", 0.6), ("drv", 0.6)] + [(f"t{index}", TRACK) for index in range(LOCAL)] + [("vdda", 0.6)])
 for net in ("vss", "drv", "vdda"):
@@ -333,10 +333,10 @@ link(sns_channel, channel, "vdda", legs_left + LEG_PITCH - 1.0)
 
 for slot, net in enumerate(XFER_NETS):
     channel.net(net, f"t{slot}")
-ports += ["vint", "vb1", "vb2", "drv_up", "vbn", "vbp"]
+ports += ["vint", "vr1", "vr2", "drv_up", "vbn", "vbp"]
 
 xfer_left = legs_right + 4.0
-XFER_DEPTH = 27.5    # for the 24 um fingers of M5p and the tail
+XFER_DEPTH = 15.5    # for the 12 um fingers of the tail, M1p and M5p
 # a second tap strip on the channel side keeps every PMOS within 20 um of a tap (LU.a)
 near_tap = pmos_edge + 0.5
 xfer_pmos = Row(channel, pmos_edge + 1.6, +1, pmos_edge + 1.6 + XFER_DEPTH, "vdda", "ntap1")
@@ -351,10 +351,10 @@ XFER_PMOS = [
     ("pmosHV", 12, 2, 1, "tbp", "tbp", "vdda"),      # xmdtp, P tail bias
     ("pmosHV", 12, 2, 1, "tbn", "vbp", "vdda"),      # xmbtn
     ("pmosHV", 12, 2, 1, "d2", "d2", "vdda"),        # xm3
-    ("pmosHV", 6, 2, 1, "g6", "d2", "vdda"),         # xm4
+    ("pmosHV", 9, 2, 1, "g6", "d2", "vdda"),         # xm4
     ("pmosHV", 24, 2, 2, "tsp", "gtp", "vdda"),      # xmtp, P half tail
     ("pmosHV", 12, 4, 1, "vss", "vint", "tsp"),      # xm1p
-    ("pmosHV", 0.75, 4, 1, "d2p", "vb2", "tsp"),     # xm2p
+    ("pmosHV", 0.75, 4, 1, "d2p", "vr2", "tsp"),     # xm2p
     ("pmosHV", 80, 0.6, 8, "drv", "g6p", "vdda"),    # xm6p
 ]
 XFER_NMOS = [
@@ -367,11 +367,11 @@ XFER_NMOS = [
     ("nmosHV", 4, 2, 1, "tbp", "vbn", "vss"),        # xmbtp
     ("nmosHV", 8, 2, 2, "tsn", "gtn", "vss"),        # xmtn, N half tail
     ("nmosHV", 4, 4, 1, "vdda", "vint", "tsn"),      # xm1
-    ("nmosHV", 0.5, 4, 1, "d2", "vb1", "tsn"),       # xm2
+    ("nmosHV", 0.5, 4, 1, "d2", "vr1", "tsn"),       # xm2
     ("nmosHV", 4, 2, 1, "d2p", "d2p", "vss"),        # xm3p
-    ("nmosHV", 2, 2, 1, "g6p", "d2p", "vss"),        # xm4p
+    ("nmosHV", 4, 2, 1, "g6p", "d2p", "vss"),        # xm4p
     ("nmosHV", 40, 0.6, 4, "drv", "g6", "vss"),      # xm6
-    ("nmosHV", 8, 2, 1, "g6", "g6", "s5"),           # xm5
+    ("nmosHV", 4, 1, 1, "g6", "g6", "s5"),           # xm5
 ]
 
 # The field's terminals come down to the channel through a bay of Metal4 columns at the left
@@ -379,7 +379,7 @@ XFER_NMOS = [
 FIELD_NETS = ["s5", "vss", "tbn", "gtn", "pgn", "tbp", "gtp", "pgp"]
 BAY_PITCH = 0.7
 bay = {net: xfer_left + 3.0 + index * BAY_PITCH for index, net in enumerate(FIELD_NETS)}
-m5p = Mos("pmosHV", 24, 2, 1, "g6p", "g6p", "s5p")
+m5p = Mos("pmosHV", 12, 1, 1, "g6p", "g6p", "s5p")
 x, loose = xfer_pmos.place(m5p, max(bay.values()) + 1.2, loose=("s5p",))
 x += GAP
 for kind, w, l, ng, d, g, s in XFER_PMOS:

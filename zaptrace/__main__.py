@@ -1,4 +1,4 @@
-"""Command line: python3 -m zaptrace {frames,ratio,lambda,cable,shift,halves,switch,violations} FILE ..."""
+"""Command line: python3 -m zaptrace {frames,ratio,lambda,cable,shift,halves,swing,switch,violations} FILE ..."""
 
 import argparse
 import re
@@ -147,6 +147,17 @@ def command_halves(args):
     report("co_spread_ns", max(result.co_spread_high, result.co_spread_low) * 1e9)
 
 
+def command_swing(args):
+    time, values = read_wrdata(args.file, vectors=6)
+    result = periods.analyse_swing(time, *values[:6], vdda=args.vdda, vddd=args.vddd)
+    report("frame_start_us", result.start * 1e6)
+    report("frame_end_us", result.end * 1e6)
+    report("vint_max", result.vint_max)
+    report("vint_min", result.vint_min)
+    report("vint_above_vb1_mv", result.above_vb1 * 1e3)
+    report("vint_below_vb2_mv", result.below_vb2 * 1e3)
+
+
 def command_switch(args):
     time, values = read_wrdata(args.file, vectors=5)
     charges = periods.switch_charges(time, *values[:5])
@@ -243,6 +254,23 @@ def parser():
     command.add_argument("--hysteresis-mv", type=float, default=5.0,
                          help="Vint crossing hysteresis each side of Vmid (default 5 mV)")
     command.set_defaults(run=command_halves)
+
+    command = commands.add_parser(
+        "swing", help="Vint against Vb1 and Vb2 over the first whole frame after the release",
+        description="The frame runs from the comparator edge that opens it to the one that "
+        "opens the\nnext, found from the first two rises of SEL_OFF after the release of "
+        "RST_N (SEL_OFF\nrises at the end of a frame's first half). vint_above_vb1_mv is the "
+        "largest\nVint - Vb1 and vint_below_vb2_mv the largest Vb2 - Vint inside it, in mV; "
+        "both are\nnegative while Vint stays between the limits.",
+        epilog="FILE is written by ngspice's wrdata with the vectors cmp, vint, vb1, vb2, "
+        "sel_off and\nrst_n in this order; further vectors are ignored.",
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    command.add_argument("file")
+    command.add_argument("--vdda", type=spice_number, default=3.3,
+                         help="CMP logic level (default 3.3)")
+    command.add_argument("--vddd", type=spice_number, default=1.2,
+                         help="SEL_OFF and RST_N logic level (default 1.2)")
+    command.set_defaults(run=command_swing)
 
     command = commands.add_parser(
         "switch", help="largest charge through the S switch during one HOLD",

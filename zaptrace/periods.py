@@ -335,6 +335,43 @@ def analyse_halves(time, cmp, vint, vmid, s, drv_up, sel_off, rst_n, vdda=3.3, v
                   int(counts.min()), high, low)
 
 
+@dataclass(frozen=True)
+class Swing:
+    start: float
+    end: float
+    vint_max: float
+    vint_min: float
+    above_vb1: float
+    below_vb2: float
+
+
+def analyse_swing(time, cmp, vint, vb1, vb2, sel_off, rst_n, vdda=3.3, vddd=1.2):
+    """Vint against the swing limits over the first whole frame after the release.
+
+    The frame runs from the comparator edge that opens it (the one before the
+    edge that SEL_OFF follows) to the one that opens the next. above_vb1 is the
+    largest Vint - Vb1 and below_vb2 the largest Vb2 - Vint inside it, both
+    negative while Vint stays between the limits.
+    """
+    time = np.asarray(time, dtype=float)
+    release = release_time(time, rst_n, vddd)
+    cmp_times, _ = crossings(time, cmp, vdda / 2, EDGE_HYSTERESIS * vdda)
+    cmp_times = cmp_times[cmp_times >= release]
+    frame_starts = rising_edges(time, sel_off, vddd)
+    anchors = frame_anchors(cmp_times, frame_starts[frame_starts >= release])
+    if len(anchors) < 2 or anchors[0] < 1:
+        raise WaveformError(f"{len(anchors)} rise(s) of SEL_OFF after the release, "
+                            f"no whole frame")
+    start, end = cmp_times[anchors[0] - 1], cmp_times[anchors[1] - 1]
+
+    window = (time >= start) & (time <= end)
+    vint = np.asarray(vint, dtype=float)[window]
+    above = vint - np.asarray(vb1, dtype=float)[window]
+    below = np.asarray(vb2, dtype=float)[window] - vint
+    return Swing(float(start), float(end), float(vint.max()), float(vint.min()),
+                 float(above.max()), float(below.max()))
+
+
 def _edges(time, value, level, direction):
     times, directions = crossings(time, value, level / 2, EDGE_HYSTERESIS * level)
     return times[directions == direction]

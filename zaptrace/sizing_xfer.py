@@ -19,10 +19,10 @@ TARGETS = [
     ("zt_bias", "xmbn", "nmos", 2e-6, UNIT, 11.2, "unit NMOS of every mirror, moderate inversion"),
     ("zt_bias", "xmbp", "pmos", 2e-6, UNIT, 10.9, "unit PMOS of every mirror"),
     ("zt_xfer", "xm1", "nmos", 4e-6, I_B / 2, 8.5, "pair, strong enough inversion to spread the steer over 0.6 V"),
-    ("zt_xfer", "xm2", "nmos", 4e-6, I_B / 2, 3.7, "pair, 8:1 narrower so the balance sits below Vb1"),
-    ("zt_xfer", "xm5", "nmos", 2e-6, I_B / 2, 14.3, "diode over the source resistor"),
+    ("zt_xfer", "xm2", "nmos", 4e-6, I_B / 2, 3.7, "pair, 8:1 narrower so the balance sits below Vr1"),
+    ("zt_xfer", "xm5", "nmos", 1e-6, I_B / 2, 14.9, "diode over the source resistor, short for a small gate"),
     ("zt_xfer", "xm6", "nmos", 0.6e-6, 125 * I_INT, 7.6, "peak drive n I_int with n >= 101"),
-    ("zt_xfer", "xm5p", "pmos", 2e-6, I_B / 2, 13.9, "P half diode"),
+    ("zt_xfer", "xm5p", "pmos", 1e-6, I_B / 2, 14.1, "P half diode, short as M5"),
     ("zt_xfer", "xm6p", "pmos", 0.6e-6, 125 * I_INT, 5.6, "P half peak drive"),
     ("zt_clamp", "xmn", "nmos", 0.6e-6, 1e-9, None, "fixed 20 um clamp, off; sized for pin capacitance and leakage"),
 ]

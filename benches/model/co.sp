@@ -2,7 +2,7 @@
 vdda vdda 0 {vdd}
 ibias vdda ibias 2u
 rbias vdda ibias 20meg
-xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
+xbias vdda 0 ibias vbp vb1 vr1 vmid vr2 vb2 zt_bias
 
 * S held at Vmid, Vint held 0.2 V above it, so that Cint carries no current
 es sf 0 vmid 0 1

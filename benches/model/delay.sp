@@ -13,7 +13,7 @@ rrst rst_src rst_n 1k
 * outputs the run took twice as long, and the delay grew by 0.04 ns. The whole analog top took
 * six times as long.
 xdig vddd 0 rst_n cmp_d out sel_off sel_ref sel_x drv_up co1 co2 dir hold ret zt_digital
-xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
+xbias vdda 0 ibias vbp vb1 vr1 vmid vr2 vb2 zt_bias
 xcomp vdda 0 vint vmid cmp_h ibias vbp zt_comp
 xls vddd vdda 0 sel_off sel_ref sel_x drv_up co1 co2 dir hold ret cmp_h sel_off_h sel_ref_h sel_x_h
 + drv_up_h co1_h co2_h dir_h hold_h ret_h cmp_d zt_levelshift

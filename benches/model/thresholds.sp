@@ -10,7 +10,7 @@ rbias vdda ibias 20meg
 * The integrator OTA is left out. With its output held by the ramp source it sat at a rail and
 * the runs stopped with "timestep too small" at node ibias at tt or slow, depending on the
 * maximum step. Vmid sees only its gate, which the wire load below stands for.
-xbias vdda 0 ibias vbp vb1 vmid vb2 zt_bias
+xbias vdda 0 ibias vbp vb1 vr1 vmid vr2 vb2 zt_bias
 xcomp vdda 0 vint vmid cmp_h ibias vbp zt_comp
 xls vddd vdda 0 0 0 0 0 0 0 0 0 0 cmp_h sel_off_h sel_ref_h sel_x_h drv_up_h co1_h co2_h dir_h
 + hold_h ret_h cmp_d zt_levelshift

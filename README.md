@@ -26,9 +26,9 @@ channel runs the chop order A B B A with hidden returns through zt_hold.
            | DRV                        +--||-- Cint --+
  +---------+---------+                  |              |
  | zt_xfer           |<---- Vint -------+--[zt_ota]----+--> Vint --> [zt_comp] --> CMP
- | N half near Vb1   |    Co1, Co2 slew-limited drivers, I_int up/down by DIR      |
- | P half near Vb2   |                                                           v
- +-------------------+   zt_bias: IBIAS mirrors, Vb1/Vmid/Vb2 string    [zt_levelshift]
+ | N half near Vr1   |    Co1, Co2 slew-limited drivers, I_int up/down by DIR      |
+ | P half near Vr2   |                                                           v
+ +-------------------+   zt_bias: IBIAS mirrors, Vb1 to Vb2 string     [zt_levelshift]
                                                                                  |
                                   zt_sequencer (SystemVerilog, 1.2 V) <----------+--> OUT
 ```
