@@ -67,7 +67,8 @@ is not repeated here.
      - 17.4
 
 Every row of the specification that these benches carry (the two phase margins and jitter) is
-met at all three crossings, and the transfer burst stays inside its plan limits. The jitter
+met at all three crossings. The burst rows above were judged against the plan's old limits,
+Vb1 + 0.3 V and Vb2 - 0.3 V, and miss the window from Vb2 to Vb1. The jitter
 estimate at ff_hot_3v0, 45.1 ppm, is the closest to its limit; the first stage's gain falls to
 120 there.
 
@@ -78,3 +79,44 @@ it). From the ramp the return down misses its 0.1 mV target at all three crossin
 ss_cold_bcs, as it does at tt and at the slow corner; from a DC start at ff_hot_wcs the same bench
 gave 0.0006 mV and 0.010 mV. doc/failures/hold_startup.rst has these runs, and the pending list
 keeps the item hold_startup open.
+
+After the transfer stage's references moved 0.1 VDDA inside Vb1 and Vb2
+(``doc/failures/vint_window.rst``), the burst and loop benches were run again at the crossings on
+commit 33c1d45 (extracted core, same scratch configuration of corners). Vint stays inside the
+window in every burst case, and the cable's transfer (1 pF behind 100 pF) still ends before Vint
+reaches Vmid, by the smallest margin at ff_hot_3v0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Bench and figure
+     - Limit or target
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - burst: highest Vint - Vb1 (mV)
+     - at most 0
+     - -45
+     - -94
+     - -87
+   * - burst: Vb2 - lowest Vint (mV)
+     - at most 0
+     - -66
+     - -48
+     - -141
+   * - burst: Vint from Vmid when the cable's electrode is within 10 mV of its rail (mV)
+     -
+     - 50
+     - 174
+     - 195
+   * - burst: electrode 6 us after the edge, 1 pF behind 100 pF (uV)
+     -
+     - 35
+     - 32
+     - 37
+   * - loop: worst phase margin over Cx and Cp1 (deg)
+     - at least 45
+     - 56.1
+     - 52.4
+     - 58.5

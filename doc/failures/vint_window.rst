@@ -63,7 +63,7 @@ The stage's references moved inside the window: zt_bias's string gives Vr1 = 0.6
 Vr2 = 0.35 VDDA beside Vb1 and Vb2, so the offset scales with the supply as the window does. The
 N half's mirror is at k = 0.75, the P half's at k = 1, and M5 (4/1 um) and M5p (12/1 um) have a
 quarter of their former gate area, so M6 conducts soon after the enable. The swing deck on the
-extracted core (20 ns step, one run per corner outside CI) then gave:
+extracted core (20 ns step, one run per corner outside CI, circuit of 33c1d45) then gave:
 
 .. list-table::
    :header-rows: 1
