@@ -99,8 +99,12 @@ source, so the returned charge never reaches Cint. I_int runs at half current in
 halves, which are alike in every channel and cancel in M.
 
 OUT is high in the first and third periods of the offset channel and in the first two periods of
-the reference and sensor channels, so a frame on OUT is four rising-to-rising intervals, Toff/2,
-Toff/2, Tref and Tx. The two short intervals mark the frame, also with Cx = 0.
+the reference and sensor channels, so a frame on OUT is four rising-to-rising intervals: two short
+ones whose sum is Toff, then Tref and Tx. The first short interval is the longer, since it holds
+both of the offset channel's hidden halves: with Cx 10 pF, Cref 15 pF and Coff 0 they last 30.35
+and 19.86 us at the slow corner (frame bench with a 20 ns step, extracted core, outside CI). A
+microcontroller must add the two to get Toff, never double one of them. The two short intervals
+mark the frame, also with Cx = 0.
 
 To first order a chopper cycle lasts
 
@@ -141,6 +145,11 @@ for the mismatch row its fifteen samples at tt). "no value" means that every run
 that corner stopped with "timestep too small" after the solution turned NaN
 (``doc/slow_corner_nan.rst``); an empty cell is a corner that the row does not take.
 
+The rows hold with the sensor network of the benches: 100 Ohm in series with each electrode, 1 pF
+of board on each pin and 5 pF from SNS to ground (Cp2). The jitter estimate rises with the
+capacitance on S, Cp2 included, because the integrator's noise gain grows with it. Its bench puts
+Cx and 3 pF of pins on S and leaves out Cref and Cp2.
+
 .. include:: datasheet_rows.rst
 
 At the slow corner only the model bench's short transistor run went through, so the converter's
@@ -154,7 +163,9 @@ Curves
 .. figure:: plots/frame_tt.png
 
    The first frame after the reset release at tt, Cx 10 pF, Cref 15 pF, Coff 0 (frame bench,
-   transistors with the extracted core). OUT's rising edges mark Toff/2, Toff/2, Tref and Tx.
+   transistors with the extracted core). OUT's rising edges mark two short intervals whose sum
+   is Toff (the first is the longer, since it holds both of the offset channel's hidden halves),
+   then Tref and Tx.
 
 .. figure:: plots/period_cx.png
 

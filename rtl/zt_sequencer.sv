@@ -3,7 +3,8 @@
 // its rail twice per channel behind HOLD (in the low half of the first B and in the high half
 // that opens the next channel). The state moves on CMP's rising edge while every drive is low,
 // the selects move on the falling edge that ends a channel's opening half, and OUT is registered
-// so that a frame reads as the rising-to-rising intervals Toff/2, Toff/2, Tref and Tx.
+// so that a frame reads as four rising-to-rising intervals: two short ones whose sum is Toff (the
+// first is the longer, since it holds both of the offset channel's hidden halves), then Tref and Tx.
 module zt_sequencer (
     input  logic CMP,
     input  logic RST_N,

@@ -188,8 +188,10 @@ def parser():
                              help="OUT and RST_N logic level, threshold at half (default 1.2)")
         return command
 
-    frame_text = ("A frame is four rising-to-rising intervals of OUT: Toff/2, Toff/2, Tref, "
-                  "Tx.\nThe two short ones mark its start; M = (Tx - Toff)/(Tref - Toff).")
+    frame_text = ("A frame is four rising-to-rising intervals of OUT: two short ones whose sum "
+                  "is Toff\n(the first is the longer, since it holds both of the offset channel's "
+                  "hidden halves),\nthen Tref and Tx. The two short ones mark its start; "
+                  "M = (Tx - Toff)/(Tref - Toff).")
 
     command = out_command("frames", "count frames whose M fits (Cx - Coff)/(Cref - Coff)",
                           frame_text + "\nPrints frames, m, toff_us, tref_us, tx_us "

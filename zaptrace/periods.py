@@ -7,8 +7,9 @@ import numpy as np
 from .wrdata import WaveformError
 
 # Both marker intervals must be shorter than this fraction of every other
-# interval around them. Ideally they are Toff/2 against at least Toff, so 0.75
-# leaves room for noise and still refuses three near-equal intervals.
+# interval around them. Together they last Toff, the first about 0.6 Toff and
+# the second 0.4 Toff, against at least Toff for the others, so 0.75 leaves
+# room for noise and still refuses three near-equal intervals.
 MARKER_RATIO = 0.75
 
 # OUT and CMP edge hysteresis, as a fraction of the logic level, each side
@@ -110,7 +111,7 @@ def is_marker(intervals, i):
 
 
 def decode_frames(edges):
-    """Split rising edges of OUT into frames of Toff/2, Toff/2, Tref and Tx.
+    """Split rising edges of OUT into frames of two short intervals, Tref and Tx.
 
     Every span between markers that is not exactly four intervals is bad, and
     so is the frame right after it, because a marker found there may itself

@@ -46,6 +46,11 @@ zt_core with every other block as its schematic. `doc/datasheet.rst` has every r
 figure at each corner, and the plots. The interference row comes from `signoff run
 signoff/interference.toml` on the same netlist, run on its own.
 
+The rows hold with the sensor network of the benches: 100 Ohm in series with each electrode, 1 pF
+of board on each pin and 5 pF from SNS to ground (Cp2). The jitter estimate rises with the
+capacitance on S, Cp2 included, because the integrator's noise gain grows with it. Its bench puts
+Cx and 3 pF of pins on S and leaves out Cref and Cp2.
+
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function (frames decoded, M within 2 %) | at least 2 | 2 | no value | 2 | slow stops (pending) |
