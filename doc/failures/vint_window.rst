@@ -82,6 +82,9 @@ extracted core (20 ns step, one run per corner outside CI, circuit of 33c1d45) t
      - -72.5
      - -98.8
 
+At tt the same deck with the step and reltol halved (10 ns, 5e-5) gave -114.4 and -105.2 mV, so
+the figures have converged at 20 ns.
+
 The burst bench on the extracted core keeps Vint at least 78 mV inside Vb1 and 108 mV inside Vb2,
 the cable's transfer ends at least 135 mV before Vint reaches Vmid with 32 uV or less left 6 us
 after the edge, and the loop's worst phase margin is 55.4, 54.3 and 54.7 deg at tt, slow and fast
