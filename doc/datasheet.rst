@@ -101,8 +101,9 @@ halves, which are alike in every channel and cancel in M.
 OUT is high in the first and third periods of the offset channel and in the first two periods of
 the reference and sensor channels, so a frame on OUT is four rising-to-rising intervals: two short
 ones whose sum is Toff, then Tref and Tx. The first short interval is the longer, since it holds
-both of the offset channel's hidden halves: with Cx 10 pF, Cref 15 pF and Coff 0 they last 30.35
-and 19.86 us at the slow corner (frame bench with a 20 ns step, extracted core, outside CI). A
+both of the offset channel's hidden halves: with Cx 10 pF, Cref 15 pF and Coff 0 they last 29.24
+and 19.31 us at tt and 28.15 and 18.68 us at fast (frame bench of the run in the results below),
+and 30.35 and 19.86 us at the slow corner (the same deck with a 20 ns step, outside CI). A
 microcontroller must add the two to get Toff, never double one of them. The two short intervals
 mark the frame, also with Cx = 0.
 
@@ -138,12 +139,15 @@ Results
 -------
 
 The table below is generated from signoff's values of a whole ``.ci/run`` on a clean clone of
-commit 2929311 (``python3 -m zaptrace.datasheet``), run outside CI's own job. Every transistor row
+commit 5266ada (``python3 -m zaptrace.datasheet``), run outside CI's own job. Every transistor row
 simulates the extracted zt_core, capacitance only, with every other block as its schematic. A
 row's figure is the worst over its runs at that corner (for ratio_error the three capacitances,
 for the mismatch row its fifteen samples at tt). "no value" means that every run of the row at
 that corner stopped with "timestep too small" after the solution turned NaN
-(``doc/slow_corner_nan.rst``); an empty cell is a corner that the row does not take.
+(``doc/slow_corner_nan.rst``); an empty cell is a corner that the row does not take. The swing
+rows hold Vint against the swing limits over the first whole frame after the release with 300 pF
+behind 100 pF of Cp1, at the slow corner with a 20 ns step (swing_slow), and the frame rows do the
+same at 10 pF; a negative figure is the margin inside the window.
 
 The rows hold with the sensor network of the benches: 100 Ohm in series with each electrode, 1 pF
 of board on each pin and 5 pF from SNS to ground (Cp2). The jitter estimate rises with the
@@ -152,8 +156,8 @@ Cx and 3 pF of pins on S and leaves out Cref and Cp2.
 
 .. include:: datasheet_rows.rst
 
-At the slow corner only the model bench's short transistor run went through, so the converter's
-accuracy rows are shown there by none of CI's runs. The block rows (loop, OTA, jitter) hold at
+At the slow corner only the model bench's short transistor run and the swing_slow run went
+through, so the converter's accuracy rows are shown there by none of CI's runs. The block rows (loop, OTA, jitter) hold at
 all three corners and at the crossings of the specification's ranges (``doc/crossings.rst``).
 ``signoff/pending`` lists every open item with its figure and reason.
 

@@ -39,12 +39,12 @@ results. The analog top zaptrace_cap holds zt_core, zt_hold, zt_ota, zt_comp, zt
 
 ## Results
 
-The figures below come from a whole `.ci/run` on a clean clone of commit 2929311, run outside
+The figures below come from a whole `.ci/run` on a clean clone of commit 5266ada, run outside
 CI's own job (`doc/ci_time.rst`). Corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
 passives) and fast (ff, 3.6 V, 125 C, bcs passives). Every transistor row simulates the extracted
 zt_core with every other block as its schematic. `doc/datasheet.rst` has every row with its worst
 figure at each corner, and the plots. The interference row comes from `signoff run
-signoff/interference.toml` on the same netlist, run on its own.
+signoff/interference.toml` in the same run.
 
 The rows hold with the sensor network of the benches: 100 Ohm in series with each electrode, 1 pF
 of board on each pin and 5 pF from SNS to ground (Cp2). The jitter estimate rises with the
@@ -54,32 +54,34 @@ Cx and 3 pF of pins on S and leaves out Cref and Cp2.
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function (frames decoded, M within 2 %) | at least 2 | 2 | no value | 2 | slow stops (pending) |
-| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.0075, 0.0011, 0.022 % | no value | 0.0039, 0.0005, 0.025 % | slow stops (pending) |
-| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.0088, 0.0015, 0.0231 % | | | met |
-| lambda, 5+5 and 75+75 pF | within 200 ppm | +142, -148 ppm | no value | +26, -107 ppm | slow stops (pending) |
-| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.00053 % | no value | 0.00019 % | slow stops (pending) |
-| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | worst 58.1 deg | worst 56.5 deg | worst 59.7 deg | met |
+| ratio error at Cx 2, 10, 100 pF | at most 0.5 % | 0.0061, 0.0009, 0.024 % | no value | 0.0010, 0.0009, 0.026 % | slow stops (pending) |
+| ratio error, 5 mismatch samples at tt | at most 0.5 % | worst 0.0082, 0.0012, 0.0250 % | | | met |
+| lambda, 5+5 and 75+75 pF | within 200 ppm | +145, -50 ppm | no value | +32, -147 ppm | slow stops (pending) |
+| cable, Cx 10 pF with Cp1 100 pF | at most 0.1 % | 0.0013 % | no value | 0.00023 % | slow stops (pending) |
+| loop phase margin, Cx + Cp1 1 to 400 pF | at least 45 deg | worst 55.4 deg | worst 54.3 deg | worst 54.7 deg | met |
 | OTA phase margin | at least 45 deg | 60.6 deg | 61.5 deg | 59.0 deg | met |
 | jitter over a chopper cycle at 10 pF (estimate from .noise) | at most 50 ppm | 31.4 ppm | 27.0 ppm | 38.9 ppm | met |
 | supply current at tt | at most 400 uA | 198.9 uA | | | met |
-| model period against transistors at 10 pF | at most 0.5 % | 0.056 % | 0.076 % | 0.001 % | met |
-| model lambda over pairs 1 to 300 pF (stretch, model) | within 200 ppm | -0.001 ppm | +0.002 ppm | -0.029 ppm | met |
+| model period against transistors at 10 pF | at most 0.5 % | 0.048 % | 0.075 % | 0.002 % | met |
+| model lambda over pairs 1 to 300 pF (stretch, model) | within 200 ppm | -0.001 ppm | +0.001 ppm | -0.029 ppm | met |
 | sequencer bench around the model | 0 failures | 0 | | | met |
 | reset test of the sequencer (Icarus) | 0 unknown outputs | 0 | | | met |
 | sequencer through ORFS, 5 % derate | 0 violations, slack at least 0 | 0 | 0.380 ns | 0.127 ns | met |
-| interference (own row, signoff/interference.toml), Cx 100 pF | at most 20 ppm | 28.8 ppm | | | missed (pending) |
+| Vint against Vb1 and Vb2, 300 pF behind Cp1 100 pF (own rows swing, swing_slow) | at most 0 mV beyond either | -114.3, -104.5 mV | -104.3, -108.5 mV (20 ns step) | -71.7, -97.9 mV | met |
+| Vint against Vb1 and Vb2, Cx 10 pF (own rows, frame bench) | at most 0 mV beyond either | -121.2, -135.3 mV | no value | -114.8, -157.8 mV | slow stops (pending) |
+| interference (own row, signoff/interference.toml), Cx 100 pF | at most 20 ppm | 19.2 ppm | | | met |
 
 "No value" means that ngspice stopped with "timestep too small" because the solution turned NaN;
 `doc/slow_corner_nan.rst` traces it to three current terms of the kit's PSP103 cards and to
 ngspice's OSDI retry, which starts from the failed iterate. Only the model bench's short run
-(to the end of the first chopper cycle) went through at the slow corner. The sequencer's flow
+(to the end of the first chopper cycle) and the swing_slow run, whose 20 ns step keeps every
+comparator decision out of a single step, went through at the slow corner. The sequencer's flow
 gives its violations under tt and its slack at the slow and fast libraries under slow and fast;
-signoff judges all three at tt. Of the four planted faults, three are caught by their rows: an OTA Miller
-capacitor a tenth as wide (ota), HOLD released one CMP edge late in the sequencer (seq_bench)
-and a missing via in zt_core's layout (LVS). The fourth, the OTA's HOLD input tied low in the
-analog top, moves the model row to 10.3 % at tt and 9.6 % at fast, but its slow run stopped with
-the NaN, so signoff does not count it as caught (listed in `signoff/pending`). `signoff/pending` lists every row
-that is not met and every part that is not built yet.
+signoff judges all three at tt. The four planted faults are caught by their rows: an OTA Miller
+capacitor a tenth as wide (ota), HOLD released one CMP edge late in the sequencer (seq_bench),
+a missing via in zt_core's layout (LVS), and the OTA's HOLD input tied low in the analog top,
+which moves the model row to 10.3 % at tt, 11.2 % at slow and 9.6 % at fast. `signoff/pending`
+lists every row that is not met and every part that is not built yet.
 
 ## Tools
 
