@@ -94,6 +94,13 @@ Whole runs
        8 minutes at tt, lambda at 75+75 pF 14 to 15, swing 4 at tt and fast, swing_slow 11 at the
        slow corner with its 20 ns step); the slow corner's 1 us runs stopped at 23 to 544 us. The
        figures of the README and the datasheet are those of this run.
+   * - the same circuits with the two pending rows removed, ``.ci/run`` on a clean clone of commit
+       2394799 with an empty HOME
+     - 57.2 min
+     - 344.1 CPU-min
+     - 8 cores, machine otherwise idle. Exit 0: SIGNOFF OPEN for the main configuration (every
+       failure on the pending list), SIGNOFF PASS for interference and zt_core. Every figure equals
+       the run on 5266ada. Still 1.7 times the plan's 200 CPU-minutes.
 
 Where the time goes
 -------------------
